@@ -1,0 +1,33 @@
+Galdre channel, baseline shift with leakage from 0 to 20 pA
+.include spice/channel.sp
+.include benches/common_tester.inc
+vbl0 vbl0 0 0.8
+rbl vbl0 vbl 50
+
+vth0 vth0 0 2.5
+rth vth0 vth 50
+vlo0 vlo0 0 1.2
+rlo vlo0 vinj_lo 50
+vstrobe inj0 0 0
+rstrobe inj0 inj 50
+
+cdet in 0 3p
+ileakage in 0 0
+* full-scale pulse in the first run, for the scale of the shift
+isignal in 0 pulse(0 2.8u 10u 1n 1n 9n 1)
+
+xchannel in out hit vth vbl iref vinj_hi vinj_lo inj vdd vddd 0 channel
+cload out 0 1p
+
+.control
+set wr_vecnames
+set wr_singlescale
+save v(out) v(xchannel.gout) v(xchannel.pzin) v(xchannel.csaout) v(in)
+tran 10n 20u
+wrdata baseline_0.txt v(out) v(xchannel.gout) v(xchannel.pzin) v(xchannel.csaout) v(in)
+alter ileakage dc = 2e-11
+alter @isignal[pulse] = [ 0 0 10u 1n 1n 9n 1 ]
+tran 10n 20u
+wrdata baseline_2e-11.txt v(out) v(xchannel.gout) v(xchannel.pzin) v(xchannel.csaout) v(in)
+.endc
+.end

@@ -1,0 +1,31 @@
+Galdre channel, gain and peaking time at the detector input
+.include spice/channel.sp
+.include benches/common_tester.inc
+vbl0 vbl0 0 0.8
+rbl vbl0 vbl 50
+.param ileak=0
+
+* threshold out of the way, injection idle
+vth0 vth0 0 2.5
+rth vth0 vth 50
+vlo0 vlo0 0 1.2
+rlo vlo0 vinj_lo 50
+vstrobe inj0 0 0
+rstrobe inj0 inj 50
+
+* DETECTOR, 3 PF WITH LEAKAGE AND A 10 FC CHARGE AT 5 US
+cdet in 0 3p
+ileakage in 0 {ileak}
+isignal in 0 pulse(0 1u 5u 1n 1n 9n 1)
+
+xchannel in out hit vth vbl iref vinj_hi vinj_lo inj vdd vddd 0 channel
+cload out 0 1p
+
+.control
+save v(out)
+tran 5n 20u
+set wr_vecnames
+set wr_singlescale
+wrdata channel.txt v(out)
+.endc
+.end

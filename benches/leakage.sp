@@ -1,0 +1,30 @@
+Galdre channel, undershoot after a 28 fC pulse
+.include spice/channel.sp
+.include benches/common_tester.inc
+vbl0 vbl0 0 0.8
+rbl vbl0 vbl 50
+.param ileak=0
+
+vth0 vth0 0 2.5
+rth vth0 vth 50
+vlo0 vlo0 0 1.2
+rlo vlo0 vinj_lo 50
+vstrobe inj0 0 0
+rstrobe inj0 inj 50
+
+cdet in 0 3p
+ileakage in 0 {ileak}
+isignal in 0 pulse(0 2.8u 5u 1n 1n 9n 1)
+
+xchannel in out hit vth vbl iref vinj_hi vinj_lo inj vdd vddd 0 channel
+cload out 0 1p
+
+.control
+set wr_vecnames
+set wr_singlescale
+save v(out)
+* the holder's undershoot lasts milliseconds, so the tail is stepped coarsely
+tran 5n 100u 0 100n
+wrdata leakage.txt v(out)
+.endc
+.end

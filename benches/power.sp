@@ -1,0 +1,32 @@
+Galdre channel, idle power from all supplies
+.include spice/channel.sp
+.include benches/common_tester.inc
+vbl0 vbl0 0 0.8
+rbl vbl0 vbl 50
+
+vth0 vth0 0 1.0
+rth vth0 vth 50
+vlo0 vlo0 0 1.2
+rlo vlo0 vinj_lo 50
+vstrobe inj0 0 0
+rstrobe inj0 inj 50
+cdet in 0 3p
+
+xchannel in out hit vth vbl iref vinj_hi vinj_lo inj vdd vddd 0 channel
+cload out 0 1p
+
+.control
+save i(vsup) i(vsupd) i(iiref) v(iref)
+tran 10n 10u
+meas tran idd avg i(vsup) from=5u to=10u
+meas tran iddd avg i(vsupd) from=5u to=10u
+meas tran viref avg v(iref) from=5u to=10u
+* the reference current is delivered at the iref pin voltage
+let power = (-idd*{vdd} - iddd*{vddd} + 5u*viref)*1000
+let iddua = -idd*1e6
+let idddua = -iddd*1e6
+echo "idd_ua = $&iddua"
+echo "iddd_ua = $&idddua"
+echo "power_mw = $&power"
+.endc
+.end

@@ -1,0 +1,46 @@
+* Baseline holder of the Galdre channel
+
+.subckt blh out vbl pzin ib vdd vss
+
+* BIAS DIVIDER, 1 UA TO 10 NA AND 2 NA
+* All bias devices are long and in weak inversion. Ratios come from finger counts and,
+* for the 2 nA tail, from a stack of five series devices.
+xmnb0 ib ib vss vss sg13_hv_nmos w=10u l=10u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u     ; ten 100 nA fingers
+xmnb1 pb ib vss vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u           ; 100 nA
+xmpb0 pb pb vdd vdd sg13_hv_pmos w=10u l=10u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u      ; ten 10 nA fingers
+xmpt2 tail2 pb vdd vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; 10 nA output tail
+xmpt1a t1a pb vdd vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u         ; 2 nA input tail, five in series
+xmpt1b t1b pb t1a vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpt1c t1c pb t1b vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpt1d t1d pb t1c vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpt1e tail1 pb t1d vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* INTEGRATING TRANSCONDUCTOR
+* Symmetric OTA with a 6:1 division at the output, so the integrator sees about 4.5 nS.
+xmi1 d1 out tail1 vdd sg13_hv_pmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u       ; large area for 0.5 mV offset
+xmi2 d2 vbl tail1 vdd sg13_hv_pmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmd1 d1 d1 vss vss sg13_hv_nmos w=12u l=10u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u    ; six units
+xmd2 d2 d2 vss vss sg13_hv_nmos w=12u l=10u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+xmn1 p3 d1 vss vss sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u            ; one unit
+xmn2 vint d2 vss vss sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmp3 p3 p3 vdd vdd sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmp4 vint p3 vdd vdd sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* INTEGRATOR, 20 PF
+* Returned to vbl, so vint starts near its working point at power-up.
+xcint1 vint vbl cap_cmim w=57.6u l=57.6u
+xcint2 vint vbl cap_cmim w=57.6u l=57.6u
+xcint3 vint vbl cap_cmim w=57.6u l=57.6u
+xcint4 vint vbl cap_cmim w=57.6u l=57.6u
+
+* OUTPUT TRANSCONDUCTOR, +-10 NA INTO PZIN
+xmo1 d5 vint tail2 vdd sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmo2 d6 vbl tail2 vdd sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmd5 d5 d5 vss vss sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmd6 d6 d6 vss vss sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn5 pzin d5 vss vss sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; sinks when out is high
+xmn6 p7 d6 vss vss sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmp7 p7 p7 vdd vdd sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmp6 pzin p7 vdd vdd sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; sources when out is low
+
+.ends blh

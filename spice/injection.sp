@@ -1,0 +1,50 @@
+* Test charge injection of the Galdre channel
+
+.subckt injection in inj vinj_hi vinj_lo ib vdd vddd vss
+
+* INJECTION CAPACITOR, 50 FF
+* Top plate on the CSA input, so the substrate capacitance of the bottom plate sits on
+* the driven node.
+xcinj in plate cap_cmim w=5.72u l=5.72u
+
+* LEVEL SHIFTER, VDDD TO VDD
+xmli_p injb inj vddd vddd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmli_n injb inj vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Wide pull-downs and long pull-ups, because the NMOS gates see only vddd (1.08 V at slow).
+xmls_na lsb inj vss vss sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xmls_nb ls injb vss vss sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xmls_pa lsb ls vdd vdd sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmls_pb ls lsb vdd vdd sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* SWITCH DRIVERS
+xmdrv1_p enb ls vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmdrv1_n enb ls vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmdrv2_p en enb vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmdrv2_n en enb vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* TRANSMISSION GATE TO VINJ_LO
+* Minimum size: the plate is only about 60 fF, so even this settles in a nanosecond, and
+* the channel charge it leaves on the floating plate at turn-off reaches the CSA input.
+xmtg_n plate en vinj_lo vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmtg_p plate enb vinj_lo vdd sg13_hv_pmos w=0.6u l=0.4u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* CURRENT-STARVED RETURN TO VINJ_HI
+* The return device is a 1/100 copy of the replica (ten series units against ten
+* parallel ones), so the plate climbs back at about 1 nA and the opposite charge reaches
+* the CSA as a slow, small pulse. It stays on while inj is high, where the gate
+* overrides it. Wells sit on vinj_hi, so neither device sees body effect.
+xmnb0 ib ib vss vss sg13_hv_nmos w=10u l=4u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u     ; ten 100 nA fingers
+xmnb1 vbst ib vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u         ; 100 nA replica sink
+xmrep vbst vbst vinj_hi vinj_hi sg13_hv_pmos w=10u l=4u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u
+xmst1  st1   vbst vinj_hi vinj_hi sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmst2  st2   vbst st1     vinj_hi sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmst3  st3   vbst st2     vinj_hi sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmst4  st4   vbst st3     vinj_hi sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmst5  st5   vbst st4     vinj_hi sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmst6  st6   vbst st5     vinj_hi sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmst7  st7   vbst st6     vinj_hi sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmst8  st8   vbst st7     vinj_hi sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmst9  st9   vbst st8     vinj_hi sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmst10 plate vbst st9     vinj_hi sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+.ends injection

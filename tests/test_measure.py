@@ -1,0 +1,154 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from galdre import measure
+from galdre.measure import MeasurementError
+
+CASES = Path(__file__).parent / "cases"
+TAU = 0.96e-6
+
+
+def cr_rc2(amplitude, start=1e-6, tau=TAU, stop=20e-6, points=4001, base=0.8):
+    """CR-RC^2 pulse on a baseline: peak amplitude*2e^-2 at 2 tau after start."""
+    time = np.linspace(0.0, stop, points)
+    x = np.clip((time - start) / tau, 0.0, None)
+    return time, base + amplitude * 0.5 * x * x * np.exp(-x)
+
+
+# READING
+
+def test_read_table_gives_named_columns():
+    table = measure.read_table(CASES / "pulse_ok.txt")
+    assert list(table) == ["time", "v(out)"]
+    assert table["v(out)"][2] == pytest.approx(1.3)
+    assert table["time"][-1] == pytest.approx(5e-6)
+
+
+@pytest.mark.parametrize("name", ["garbled_field.txt", "short_row.txt", "no_header.txt",
+                                  "empty.txt", "nan_value.txt", "missing.txt"])
+def test_read_table_rejects_bad_input(name):
+    with pytest.raises(MeasurementError):
+        measure.read_table(CASES / name)
+
+
+# PULSE FIGURES
+
+def test_peak_of_cr_rc2_pulse():
+    time, value = cr_rc2(1.0)
+    t_peak, v_peak = measure.peak(time, value, 1e-6, 15e-6)
+    assert t_peak == pytest.approx(1e-6 + 2 * TAU, rel=2e-3)
+    assert v_peak - 0.8 == pytest.approx(2 * np.exp(-2), rel=1e-4)
+
+
+def test_peaking_time_counts_from_charge_start():
+    time, value = cr_rc2(1.0, start=3e-6)
+    assert measure.peaking_time(time, value, 3e-6, 15e-6) == pytest.approx(2 * TAU, rel=2e-3)
+    # a factor of two in tau is seen
+    time, value = cr_rc2(1.0, start=3e-6, tau=2 * TAU)
+    assert measure.peaking_time(time, value, 3e-6, 19e-6) == pytest.approx(4 * TAU, rel=2e-3)
+
+
+def test_peak_finds_the_larger_of_two_pulses_in_either_order():
+    time = np.linspace(0, 10e-6, 1001)
+    small = 0.3 * np.exp(-((time - 2e-6) / 0.3e-6) ** 2)
+    large = 0.7 * np.exp(-((time - 7e-6) / 0.3e-6) ** 2)
+    assert measure.peak(time, small + large, 0, 10e-6)[1] == pytest.approx(0.7, rel=1e-3)
+    swapped = 0.7 * np.exp(-((time - 2e-6) / 0.3e-6) ** 2) + 0.3 * np.exp(-((time - 7e-6) / 0.3e-6) ** 2)
+    t_peak, v_peak = measure.peak(time, swapped, 0, 10e-6)
+    assert v_peak == pytest.approx(0.7, rel=1e-3)
+    assert t_peak == pytest.approx(2e-6, abs=20e-9)
+
+
+def test_baseline_is_time_weighted_mean():
+    time = np.array([0.0, 1e-6, 3e-6])
+    value = np.array([1.0, 1.0, 3.0])
+    # 1 V for 1 us, then a ramp from 1 to 3 V over 2 us: area 1 + 4 over 3 us
+    assert measure.baseline(time, value, 0, 3e-6) == pytest.approx(5 / 3)
+
+
+def test_undershoot_is_depth_below_baseline_over_amplitude():
+    time = np.linspace(0, 10e-6, 101)
+    value = np.full_like(time, 0.8)
+    value[60] = 0.786
+    assert measure.undershoot(time, value, 0.8, 1.4, 5e-6, 10e-6) == pytest.approx(0.01)
+    # an overshoot is not an undershoot, and the sign does not flip
+    value[60] = 0.814
+    assert measure.undershoot(time, value, 0.8, 1.4, 5e-6, 10e-6) == 0.0
+
+
+def test_undershoot_rejects_non_positive_amplitude():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(MeasurementError):
+        measure.undershoot(time, np.zeros(11), 0.0, 0.0, 0, 1e-6)
+
+
+def test_rising_edges_counts_whole_edges_only():
+    time = np.arange(12, dtype=float)
+    hit = np.array([0, 1.2, 1.2, 0, 0, 0.7, 0.5, 0.7, 1.2, 0, 1.2, 1.2])
+    # the wander between 0.5 and 0.7 V is no edge until it reaches the high level
+    assert measure.rising_edges(time, hit, 0.4, 0.8) == 3
+    assert measure.rising_edges(time, 1.2 - hit, 0.4, 0.8) == 2
+
+
+def test_rising_edges_does_not_count_a_signal_that_starts_high():
+    time = np.arange(4, dtype=float)
+    assert measure.rising_edges(time, np.array([1.2, 1.2, 0.0, 0.0]), 0.4, 0.8) == 0
+
+
+@pytest.mark.parametrize("time", [np.array([0.0, 2.0, 1.0]), np.array([0.0, 0.0, 1.0])])
+def test_time_must_increase(time):
+    with pytest.raises(MeasurementError):
+        measure.peak(time, np.zeros(3), 0, 2)
+
+
+def test_empty_window_fails():
+    time, value = cr_rc2(1.0)
+    with pytest.raises(MeasurementError):
+        measure.peak(time, value, 30e-6, 40e-6)
+
+
+# TRANSFER FIGURES
+
+def test_inl_of_a_line_is_zero_and_of_a_bow_is_known():
+    charges = np.array([0.25, 1, 2, 5, 10, 15, 20, 28])
+    assert measure.least_squares_inl(charges, 50e-3 * charges) == pytest.approx(0, abs=1e-9)
+    bowed = 50e-3 * charges - 2e-5 * charges ** 2
+    slope, offset = np.polyfit(charges, bowed, 1)
+    expected = 100 * np.abs(bowed - slope * charges - offset).max() / (slope * 28 + offset)
+    assert measure.least_squares_inl(charges, bowed) == pytest.approx(expected)
+    assert measure.least_squares_inl(charges, bowed) > 0.1
+
+
+def test_inl_is_the_same_for_either_order_of_points():
+    charges = np.array([0.25, 4, 10, 28])
+    amplitudes = np.array([0.0125, 0.2, 0.51, 1.38])
+    forward = measure.least_squares_inl(charges, amplitudes)
+    assert measure.least_squares_inl(charges[::-1], amplitudes[::-1]) == pytest.approx(forward)
+
+
+def test_inl_rejects_falling_or_short_transfer():
+    with pytest.raises(MeasurementError):
+        measure.least_squares_inl([1, 2, 3], [3, 2, 1])
+    with pytest.raises(MeasurementError):
+        measure.least_squares_inl([1, 2], [1, 2])
+    with pytest.raises(MeasurementError):
+        measure.least_squares_inl([1, 1, 2], [1, 1, 2])
+
+
+def test_gain_error_in_percent_and_symmetric_in_sign():
+    assert measure.gain_error(51.5, 50.0) == pytest.approx(3.0)
+    assert measure.gain_error(48.5, 50.0) == pytest.approx(3.0)
+    assert measure.gain_error(100.0, 50.0) == pytest.approx(100.0)
+    with pytest.raises(MeasurementError):
+        measure.gain_error(1.0, 0.0)
+
+
+def test_worst_picks_the_largest_in_either_order():
+    assert measure.worst([0.2, 0.7]) == 0.7
+    assert measure.worst([0.7, 0.2]) == 0.7
+    with pytest.raises(MeasurementError):
+        measure.worst([])
+    with pytest.raises(MeasurementError):
+        measure.worst([0.1, float("nan")])
