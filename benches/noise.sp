@@ -29,11 +29,11 @@ cload out 0 1p
 .control
 set wr_vecnames
 set wr_singlescale
-save v(out)
-tran 5n 15u
-wrdata noise_pulse.txt v(out)
 noise v(out) isignal dec 20 10 100meg
 setplot noise1
 wrdata noise_spectrum.txt onoise_spectrum
+save v(out)
+tran 5n 15u
+wrdata noise_pulse.txt v(out)
 .endc
 .end

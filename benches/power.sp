@@ -16,13 +16,14 @@ xchannel in out hit vth vbl iref vinj_hi vinj_lo inj vdd vddd 0 channel
 cload out 0 1p
 
 .control
-save i(vsup) i(vsupd) i(iiref) v(iref)
+save i(vsup) i(vsupd) v(vdd) v(vddd) v(iref)
 tran 10n 10u
+* the reference current is delivered at the iref pin voltage
+let supply_power = -i(vsup)*v(vdd) - i(vsupd)*v(vddd) + 5u*v(iref)
 meas tran idd avg i(vsup) from=5u to=10u
 meas tran iddd avg i(vsupd) from=5u to=10u
-meas tran viref avg v(iref) from=5u to=10u
-* the reference current is delivered at the iref pin voltage
-let power = (-idd*{vdd} - iddd*{vddd} + 5u*viref)*1000
+meas tran pavg avg supply_power from=5u to=10u
+let power = pavg*1000
 let iddua = -idd*1e6
 let idddua = -iddd*1e6
 echo "idd_ua = $&iddua"

@@ -9,7 +9,9 @@ rth vth0 vth 50
 * a 200 mV step, 10 fC on the nominal capacitor
 vlo0 vlo0 0 1.2
 rlo vlo0 vinj_lo 50
-vstrobe inj0 0 pulse(0 0 5u 5n 5n 20u 100u)
+* the strobe is scheduled out of the first run and moved to 5 us for the second
+.param strobe_delay=1
+vstrobe inj0 0 pulse(0 {vddd} {strobe_delay} 5n 5n 20u 100u)
 rstrobe inj0 inj 50
 
 * Cinj at this corner, carried as a voltage in fF
@@ -31,9 +33,10 @@ alter @isignal[pulse] = [ 0 1u 5u 1n 1n 9n 1 ]
 tran 5n 12u
 wrdata testmode_detector.txt v(out) v(cinjff)
 * no detector, the same nominal charge through the injection capacitor
+alterparam strobe_delay = 5u
+reset
 alter cdet c = 1e-18
 alter @isignal[pulse] = [ 0 0 5u 1n 1n 9n 1 ]
-alter @vstrobe[pulse] = [ 0 {vddd} 5u 5n 5n 20u 100u ]
 tran 5n 12u
 wrdata testmode_injection.txt v(out) v(cinjff) v(vinj_hi) v(vinj_lo)
 .endc

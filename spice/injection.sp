@@ -22,29 +22,26 @@ xmdrv1_n enb ls vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=
 xmdrv2_p en enb vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmdrv2_n en enb vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* PLATE CAPACITOR
+* The return path holds the plate with a conductance of about I/Ut, and its thermal
+* noise reaches the CSA input through Cinj. 3 pF on the plate divides that noise by 60,
+* and the return current is raised to match so the return time stays near 12 us for 10 fC.
+xcplate plate vss cap_cmim w=44.7u l=44.7u
+
 * TRANSMISSION GATE TO VINJ_LO
-* Minimum size: the plate is only about 60 fF, so even this settles in a nanosecond, and
-* the channel charge it leaves on the floating plate at turn-off reaches the CSA input.
+* Minimum size: with 3 pF on the plate it settles in about 100 ns, and little of its
+* channel charge at turn-off reaches the CSA input.
 xmtg_n plate en vinj_lo vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmtg_p plate enb vinj_lo vdd sg13_hv_pmos w=0.6u l=0.4u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * CURRENT-STARVED RETURN TO VINJ_HI
-* The return device is a 1/100 copy of the replica (ten series units against ten
-* parallel ones), so the plate climbs back at about 1 nA and the opposite charge reaches
-* the CSA as a slow, small pulse. It stays on while inj is high, where the gate
-* overrides it. Wells sit on vinj_hi, so neither device sees body effect.
+* The return device is half the replica, so the plate climbs back at about 50 nA and
+* the opposite charge reaches the CSA at about 0.8 nA, as a slow, small pulse. It stays
+* on while inj is high, where the gate overrides it. Wells sit on vinj_hi, so neither
+* device sees body effect.
 xmnb0 ib ib vss vss sg13_hv_nmos w=10u l=4u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u     ; ten 100 nA fingers
 xmnb1 vbst ib vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u         ; 100 nA replica sink
 xmrep vbst vbst vinj_hi vinj_hi sg13_hv_pmos w=10u l=4u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u
-xmst1  st1   vbst vinj_hi vinj_hi sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmst2  st2   vbst st1     vinj_hi sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmst3  st3   vbst st2     vinj_hi sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmst4  st4   vbst st3     vinj_hi sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmst5  st5   vbst st4     vinj_hi sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmst6  st6   vbst st5     vinj_hi sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmst7  st7   vbst st6     vinj_hi sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmst8  st8   vbst st7     vinj_hi sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmst9  st9   vbst st8     vinj_hi sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmst10 plate vbst st9     vinj_hi sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmst plate vbst vinj_hi vinj_hi sg13_hv_pmos w=5u l=4u ng=5 as=1.1p ad=1.1p ps=8.2u pd=8.2u       ; half the replica, 50 nA
 
 .ends injection

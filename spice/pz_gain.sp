@@ -66,16 +66,18 @@ xrd12 rd11 gfb  vss rppd w=0.5u l=194.5u b=0
 
 * BIAS
 xmbias ib ib vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u     ; 5 uA reference
-xmtail1 tail ib vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; tail, 2 x 5 uA
+xmtail1 tail ib vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; tail, 4 x 5 uA for white noise
 xmtail2 tail ib vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmtail3 tail ib vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmtail4 tail ib vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmsink gout ib vss vss sg13_hv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; 40 uA, eight units
 
 * INPUT PAIR AND MIRROR
 * NMOS pair because both inputs sit near vdd - 0.8 V
-xmin1 d1 pzin tail vss sg13_hv_nmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u     ; moderate inversion at 5 uA, long for gain
-xmin2 d2 vrefpz tail vss sg13_hv_nmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xmld1 d1 d1 vdd vdd sg13_hv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u       ; wide to keep Vsg low for the pair's headroom
-xmld2 d2 d1 vdd vdd sg13_hv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xmin1 d1 pzin tail vss sg13_hv_nmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u    ; weak inversion, area for 1/f noise
+xmin2 d2 vrefpz tail vss sg13_hv_nmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xmld1 d1 d1 vdd vdd sg13_hv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u     ; wide to keep Vsg low for the pair's headroom at fast
+xmld2 d2 d1 vdd vdd sg13_hv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 
 * OUTPUT STAGE
 xmout gout d2 vdd vdd sg13_hv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u      ; sinks the shaper input current too
@@ -83,10 +85,11 @@ xcc ccz gout cap_cmim w=16.3u l=16.3u                                           
 xrz d2 ccz vss rppd w=0.5u l=3.9u b=0                                                        ; 2.1 kOhm, about 1/gm of the output device
 
 * VREF_PZ REPLICA
-* One finger of the CSA input transistor at its share of the current, so that pzin sits
-* at the CSA input level and Mpz sees the drain voltage of Mf.
-xmrep vrefpz vrefpz vdd vdd sg13_hv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* Four fingers of the CSA input transistor at its current density (3.75 uA a finger), so
+* that pzin sits at the CSA input level and Mpz sees the drain voltage of Mf.
+xmrep vrefpz vrefpz vdd vdd sg13_hv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 xmrs1 vrefpz ib vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmrs2 vrefpz ib vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmrs3 vrefpz ib vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .ends pz_gain
