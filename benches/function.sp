@@ -1,17 +1,11 @@
 Galdre function, three tester steps through the injection capacitor
 .include spice/channel.sp
-
-* SUPPLIES AND TESTER
-vsup vdd 0 {vdd}
-vsupd vddd 0 {vddd}
-iiref vdd iref 5u
+.include benches/common_tester.inc
 vbl0 vbl0 0 0.8
 rbl vbl0 vbl 50
 * threshold near 4 fC above the baseline
 vth0 vth0 0 1.0
 rth vth0 vth 50
-vhi0 vhi0 0 1.4
-rhi vhi0 vinj_hi 50
 * vinj_lo is moved only while inj is low: 10 fC, 1 fC, 10 fC
 vlo0 vlo0 0 pwl(0 1.2 40u 1.2 40.1u 1.38 80u 1.38 80.1u 1.2)
 rlo vlo0 vinj_lo 50

@@ -29,7 +29,7 @@ foreach charge 0.25 0.5 1 2 4 7 10 14 20 28
   let amp = $charge*1e-7
   alter @isignal[pulse] = [ 0 $&amp 5u 1n 1n 9n 1 ]
   tran 5n 12u
-  wrdata linearity_$charge.txt v(out) v(xchannel.csaout) v(in)
+  wrdata linearity_$charge v(out) v(xchannel.csaout) v(in)
 end
 .endc
 .end

@@ -72,6 +72,19 @@ def _window(time, value, start, stop):
     return time[inside], value[inside]
 
 
+def check_operating_points(log):
+    """Fail when ngspice fell back to a transient operating point.
+
+    That fallback follows a failed DC solution and can leave the channel in a wrong
+    state without any error, so a run that used it gives no figures.
+    """
+    log = Path(log)
+    if not log.is_file():
+        raise MeasurementError(f"{log}: no such file")
+    if "Transient op started" in log.read_text(errors="replace"):
+        raise MeasurementError(f"{log}: a DC operating point failed and ngspice used a transient one")
+
+
 # PULSE FIGURES
 
 def baseline(time, value, start, stop):

@@ -53,9 +53,9 @@ LINEARITY_CHARGES_FC = (0.25, 0.5, 1, 2, 4, 7, 10, 14, 20, 28)
 def linearity(folder):
     amplitudes = []
     for charge in LINEARITY_CHARGES_FC:
-        amplitudes.append(_pulse(measure.read_table(folder / f"linearity_{charge:g}.txt"))[2])
+        amplitudes.append(_pulse(measure.read_table(folder / f"linearity_{charge:g}"))[2])
     slope = np.polyfit(LINEARITY_CHARGES_FC, amplitudes, 1)[0]
-    full = measure.read_table(folder / f"linearity_{FULL_SCALE_FC:g}.txt")
+    full = measure.read_table(folder / f"linearity_{FULL_SCALE_FC:g}")
     csa = full["v(xchannel.csaout)"]
     figures = {
         "inl_pct": measure.least_squares_inl(LINEARITY_CHARGES_FC, amplitudes, FULL_SCALE_FC),
@@ -112,18 +112,23 @@ def testmode(folder):
     }
 
 
-DISPERSION_BASELINE = 0.8
+# threshold setting whose spread is measured, near 4 fC above the 0.8 V baseline
+DISPERSION_VTH = 1.0
+
+
+RAMP_START = 20e-6
 
 
 def dispersion(folder):
-    gain = _pulse(measure.read_table(folder / "dispersion_pulse.txt"))[2] / 10.0
-    ramp = measure.read_table(folder / "dispersion_ramp.txt")
-    vddd = ramp["v(vddd)"].mean()
-    high = ramp["v(hit)"] > 0.5 * vddd
+    table = measure.read_table(folder / "dispersion.txt")
+    gain = _pulse(table)[2] / 10.0
+    ramp = table["time"] >= RAMP_START
+    vddd = table["v(vddd)"].mean()
+    high = table["v(hit)"][ramp] > 0.5 * vddd
     if high[0] or not high.any():
-        raise measure.MeasurementError("hit does not rise once during the baseline ramp")
-    trip = float(ramp["v(vbl)"][np.argmax(high)])
-    return {"trip_vbl_v": trip, "threshold_fc": (trip - DISPERSION_BASELINE) / gain}
+        raise measure.MeasurementError("hit does not rise once during the threshold ramp")
+    trip = float(table["v(vth)"][ramp][np.argmax(high)])
+    return {"trip_vth_v": trip, "threshold_fc": (DISPERSION_VTH - trip) / gain}
 
 
 RAMP_END = 10e-6
@@ -159,6 +164,7 @@ def main(argv):
         return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", Path.cwd()))
     try:
+        measure.check_operating_points(folder / "run.log")
         figures = BENCHES[argv[1]](folder)
     except measure.MeasurementError as error:
         print(f"{argv[1]}: {error}", file=sys.stderr)

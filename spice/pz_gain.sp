@@ -48,21 +48,21 @@ xcpz19 pzin csaout cap_cmim w=12.1u l=12.1u
 xcpz20 pzin csaout cap_cmim w=12.1u l=12.1u
 
 * FEEDBACK, RD || C2
-* C2 alone sets the channel gain, so its size is the centring knob (0.80 pF at tt).
-xc2 pzin gfb cap_cmim w=23.05u l=23.05u
-* Rd = 1.2 MOhm in twelve segments, so the line capacitance of the poly is simulated
-xrd1  pzin rd1  vss rppd w=0.5u l=194.5u b=0
-xrd2  rd1  rd2  vss rppd w=0.5u l=194.5u b=0
-xrd3  rd2  rd3  vss rppd w=0.5u l=194.5u b=0
-xrd4  rd3  rd4  vss rppd w=0.5u l=194.5u b=0
-xrd5  rd4  rd5  vss rppd w=0.5u l=194.5u b=0
-xrd6  rd5  rd6  vss rppd w=0.5u l=194.5u b=0
-xrd7  rd6  rd7  vss rppd w=0.5u l=194.5u b=0
-xrd8  rd7  rd8  vss rppd w=0.5u l=194.5u b=0
-xrd9  rd8  rd9  vss rppd w=0.5u l=194.5u b=0
-xrd10 rd9  rd10 vss rppd w=0.5u l=194.5u b=0
-xrd11 rd10 rd11 vss rppd w=0.5u l=194.5u b=0
-xrd12 rd11 gfb  vss rppd w=0.5u l=194.5u b=0
+* C2 alone sets the channel gain, so its size is the centring knob (0.758 pF at tt).
+xc2 pzin gfb cap_cmim w=22.42u l=22.42u
+* Rd = 1.22 MOhm in twelve segments, so the line capacitance of the poly is simulated
+xrd1  pzin rd1  vss rppd w=0.5u l=197.5u b=0
+xrd2  rd1  rd2  vss rppd w=0.5u l=197.5u b=0
+xrd3  rd2  rd3  vss rppd w=0.5u l=197.5u b=0
+xrd4  rd3  rd4  vss rppd w=0.5u l=197.5u b=0
+xrd5  rd4  rd5  vss rppd w=0.5u l=197.5u b=0
+xrd6  rd5  rd6  vss rppd w=0.5u l=197.5u b=0
+xrd7  rd6  rd7  vss rppd w=0.5u l=197.5u b=0
+xrd8  rd7  rd8  vss rppd w=0.5u l=197.5u b=0
+xrd9  rd8  rd9  vss rppd w=0.5u l=197.5u b=0
+xrd10 rd9  rd10 vss rppd w=0.5u l=197.5u b=0
+xrd11 rd10 rd11 vss rppd w=0.5u l=197.5u b=0
+xrd12 rd11 gfb  vss rppd w=0.5u l=197.5u b=0
 
 * BIAS
 xmbias ib ib vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u     ; 5 uA reference

@@ -152,3 +152,15 @@ def test_worst_picks_the_largest_in_either_order():
         measure.worst([])
     with pytest.raises(MeasurementError):
         measure.worst([0.1, float("nan")])
+
+
+def test_operating_point_fallback_fails(tmp_path):
+    good = tmp_path / "good.log"
+    good.write_text("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    measure.check_operating_points(good)
+    bad = tmp_path / "bad.log"
+    bad.write_text("Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n")
+    with pytest.raises(MeasurementError):
+        measure.check_operating_points(bad)
+    with pytest.raises(MeasurementError):
+        measure.check_operating_points(tmp_path / "missing.log")

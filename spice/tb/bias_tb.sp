@@ -32,6 +32,9 @@ let iinj = i(vinj)*1e6
 let vsgf = v(vrefpz) - v(vgf)
 let imf = -i(vmfd)*1e12
 let idd = -i(vsup)*1e6
+let iptat = @n.xdut.xmn2.nsg13_hv_nmos[ids]*1e6
+echo "bias_iptat_ua = $&iptat"
+print v(xdut.pty) v(xdut.ptz) v(xdut.ptx) v(xdut.pts) @n.xdut.xmkick.nsg13_hv_nmos[ids] @n.xdut.xmsp8.nsg13_hv_pmos[ids]
 echo "bias_ibcsa_ua = $&icsa"
 echo "bias_ibgain_ua = $&igain"
 echo "bias_ibshaper_ua = $&ishp"
