@@ -16,10 +16,17 @@ ileakage in 0 0
 * full-scale pulse in the first run, for the scale of the shift
 isignal in 0 pulse(0 2.8u 10u 1n 1n 9n 1)
 
+.include benches/nodeset.inc
 xchannel in out hit vth vbl iref vinj_hi vinj_lo inj vdd vddd 0 channel
 cload out 0 1p
 
 .control
+* operating point: a failed Newton falls back to a 20 ms transient that settles the
+* filters, and only the second solution, from that state, is used
+optran 1 1 1 10u 20m 0
+op
+echo "galdre: final operating point"
+op
 set wr_vecnames
 set wr_singlescale
 save v(out) v(xchannel.gout) v(xchannel.pzin) v(xchannel.csaout) v(in)

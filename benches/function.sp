@@ -14,10 +14,17 @@ vstrobe inj0 0 pulse(0 {vddd} 5u 5n 5n 10u 40u)
 rstrobe inj0 inj 50
 
 * TEST MODE, NO DETECTOR
+.include benches/nodeset.inc
 xchannel in out hit vth vbl iref vinj_hi vinj_lo inj vdd vddd 0 channel
 cload out 0 1p
 
 .control
+* operating point: a failed Newton falls back to a 20 ms transient that settles the
+* filters, and only the second solution, from that state, is used
+optran 1 1 1 10u 20m 0
+op
+echo "galdre: final operating point"
+op
 save v(out) v(hit) v(vddd)
 tran 10n 125u
 set wr_vecnames

@@ -12,10 +12,17 @@ vstrobe inj0 0 0
 rstrobe inj0 inj 50
 cdet in 0 3p
 
+.include benches/nodeset.inc
 xchannel in out hit vth vbl iref vinj_hi vinj_lo inj vdd vddd 0 channel
 cload out 0 1p
 
 .control
+* operating point: a failed Newton falls back to a 20 ms transient that settles the
+* filters, and only the second solution, from that state, is used
+optran 1 1 1 10u 20m 0
+op
+echo "galdre: final operating point"
+op
 save i(vsup) i(vsupd) v(vdd) v(vddd) v(iref)
 tran 10n 10u
 * the reference current is delivered at the iref pin voltage

@@ -11,6 +11,11 @@ rstrobe inj0 inj 50
 
 * DETECTOR, REMOVED FOR THE TEST-MODE RUN
 cdet in 0 3p
+* starting point of the operating point, as in benches/nodeset.inc
+.nodeset v(in)={vdd-0.7} v(csaout)={vdd-0.7}
+.nodeset v(xcsa.bias_n)=1.1 v(xcsa.bias_p)={vdd-0.8}
+.nodeset v(xshaper.vr)={0.8+0.88*(vdd-1.5)} v(xinj.plate)=1.4
+.nodeset v(xblh.vint)=0.8
 
 * CHANNEL WITH A PROBE IN EACH LOOP
 * The blocks are wired as in the channel, but the CSA feedback, the gain-stage feedback
@@ -45,6 +50,11 @@ ipbuf 0 xshaper.vrdiv dc 0 ac 0
 .control
 * loop gain T = (Tv Ti - 1)/(Tv + Ti + 2) from a voltage and a current injection
 * at a break from node x (driver) to node y (feedback side)
+* operating point: a failed Newton falls back to a 20 ms transient that settles the
+* filters, and only the second solution, from that state, is used
+optran 1 1 1 10u 20m 0
+op
+echo "galdre: final operating point"
 op
 
 * CSA, DETECTOR ATTACHED

@@ -57,8 +57,14 @@ def _checked(time, value):
         raise MeasurementError("fewer than two samples")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
         raise MeasurementError("NaN or infinite sample")
-    if np.any(np.diff(time) <= 0):
-        raise MeasurementError("time does not increase")
+    step = np.diff(time)
+    if np.any(step < 0):
+        raise MeasurementError("time runs backwards")
+    # ngspice can write a breakpoint twice; the later sample of a repeated time is kept
+    keep = np.append(step > 0, True)
+    time, value = time[keep], value[keep]
+    if time.size < 2:
+        raise MeasurementError("fewer than two distinct times")
     return time, value
 
 
@@ -72,16 +78,24 @@ def _window(time, value, start, stop):
     return time[inside], value[inside]
 
 
+FINAL_OP_MARK = "galdre: final operating point"
+
+
 def check_operating_points(log):
     """Fail when ngspice fell back to a transient operating point.
 
     That fallback follows a failed DC solution and can leave the channel in a wrong
-    state without any error, so a run that used it gives no figures.
+    state without any error, so a run that used it gives no figures. A deck that
+    solves a first operating point only as a starting guess marks the start of the
+    solutions it uses, and only the log after the last mark is read.
     """
     log = Path(log)
     if not log.is_file():
         raise MeasurementError(f"{log}: no such file")
-    if "Transient op started" in log.read_text(errors="replace"):
+    text = log.read_text(errors="replace")
+    if FINAL_OP_MARK in text:
+        text = text[text.rindex(FINAL_OP_MARK):]
+    if "Transient op started" in text:
         raise MeasurementError(f"{log}: a DC operating point failed and ngspice used a transient one")
 
 

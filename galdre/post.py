@@ -97,14 +97,16 @@ def baseline(folder):
     }
 
 
+STROBE_START = 20e-6
+
+
 def testmode(folder):
-    detector = measure.read_table(folder / "testmode_detector.txt")
-    injection = measure.read_table(folder / "testmode_injection.txt")
-    gain_detector = _pulse(detector)[2] / 10.0
-    before = injection["time"] < PULSE_START
-    step = float(np.mean(injection["v(vinj_hi)"][before] - injection["v(vinj_lo)"][before]))
-    cinj_ff = float(np.mean(injection["v(cinjff)"]))
-    gain_injection = _pulse(injection)[2] / (cinj_ff * step)
+    table = measure.read_table(folder / "testmode.txt")
+    gain_detector = _pulse(table)[2] / 10.0
+    before = (table["time"] > STROBE_START - 2e-6) & (table["time"] < STROBE_START)
+    step = float(np.mean(table["v(vinj_hi)"][before] - table["v(vinj_lo)"][before]))
+    cinj_ff = float(np.mean(table["v(cinjff)"]))
+    gain_injection = _pulse(table, start=STROBE_START)[2] / (cinj_ff * step)
     return {
         "gain_detector_mv_fc": 1000 * gain_detector,
         "gain_testmode_mv_fc": 1000 * gain_injection,

@@ -97,10 +97,18 @@ def test_rising_edges_does_not_count_a_signal_that_starts_high():
     assert measure.rising_edges(time, np.array([1.2, 1.2, 0.0, 0.0]), 0.4, 0.8) == 0
 
 
-@pytest.mark.parametrize("time", [np.array([0.0, 2.0, 1.0]), np.array([0.0, 0.0, 1.0])])
-def test_time_must_increase(time):
+def test_time_running_backwards_fails():
     with pytest.raises(MeasurementError):
-        measure.peak(time, np.zeros(3), 0, 2)
+        measure.peak(np.array([0.0, 2.0, 1.0]), np.zeros(3), 0, 2)
+    with pytest.raises(MeasurementError):
+        measure.peak(np.array([1.0, 1.0]), np.zeros(2), 0, 2)
+
+
+def test_repeated_time_keeps_the_later_sample():
+    time = np.array([0.0, 1.0, 1.0, 2.0, 3.0])
+    value = np.array([0.0, 5.0, 1.0, 2.0, 0.0])
+    # the 5.0 written first at t = 1 is replaced by the later 1.0, so the peak is 2.0
+    assert measure.peak(time, value, 0, 3) == pytest.approx((2.0, 2.0), abs=0.2)
 
 
 def test_empty_window_fails():
@@ -164,3 +172,13 @@ def test_operating_point_fallback_fails(tmp_path):
         measure.check_operating_points(bad)
     with pytest.raises(MeasurementError):
         measure.check_operating_points(tmp_path / "missing.log")
+
+
+def test_only_solutions_after_the_mark_count(tmp_path):
+    helper_failed = tmp_path / "helper.log"
+    helper_failed.write_text("Note: Transient op started\ngaldre: final operating point\nNote: Dynamic gmin stepping completed\n")
+    measure.check_operating_points(helper_failed)
+    final_failed = tmp_path / "final.log"
+    final_failed.write_text("galdre: final operating point\nNote: Transient op started\n")
+    with pytest.raises(MeasurementError):
+        measure.check_operating_points(final_failed)
