@@ -21,12 +21,10 @@ xchannel in out hit vth vbl iref vinj_hi vinj_lo inj vdd vddd 0 channel
 cload out 0 1p
 
 .control
-* operating point: a failed Newton falls back to a 20 ms transient that settles the
-* filters, and only the second solution, from that state, is used
+* A failed Newton solution falls back to a 20 ms transient with all sources on, which
+* settles the millisecond filters and the holder (the start-up bench settles in 12 ms).
 optran 1 1 1 10u 20m 0
-op
-echo "galdre: final operating point"
-op
+echo "galdre: long transient operating point"
 set wr_vecnames
 set wr_singlescale
 save v(out)

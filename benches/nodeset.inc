@@ -1,8 +1,7 @@
 * STARTING POINT OF THE OPERATING POINT
 * The DC solution is hard to find with mismatch and at the cold corner, because the CSA
 * input hangs on picoamperes and several nodes sit behind filters of up to a millisecond.
-* They are started near their expected levels. Where Newton still fails, the deck lets a
-* 20 ms transient settle the filters and solves again from there.
+* They are started near their expected levels; the solution itself is not changed.
 .nodeset v(in)={vdd-0.7} v(xchannel.csaout)={vdd-0.7}
 .nodeset v(xchannel.xcsa.bias_n)=1.1 v(xchannel.xcsa.bias_p)={vdd-0.8}
 .nodeset v(xchannel.xshaper.vr)={0.8+0.88*(vdd-1.5)} v(xchannel.xinj.plate)=1.4

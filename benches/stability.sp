@@ -48,14 +48,12 @@ ipshp 0 xshaper.vr dc 0 ac 0
 ipbuf 0 xshaper.vrdiv dc 0 ac 0
 
 .control
+* A failed Newton solution falls back to a 20 ms transient with all sources on, which
+* settles the millisecond filters and the holder (the start-up bench settles in 12 ms).
+optran 1 1 1 10u 20m 0
+echo "galdre: long transient operating point"
 * loop gain T = (Tv Ti - 1)/(Tv + Ti + 2) from a voltage and a current injection
 * at a break from node x (driver) to node y (feedback side)
-* operating point: a failed Newton falls back to a 20 ms transient that settles the
-* filters, and only the second solution, from that state, is used
-optran 1 1 1 10u 20m 0
-op
-echo "galdre: final operating point"
-op
 
 * CSA, DETECTOR ATTACHED
 alter vpcsa acmag = 1
