@@ -70,7 +70,7 @@ xmtail1 tail ib vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.6
 xmtail2 tail ib vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmtail3 tail ib vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmtail4 tail ib vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmsink gout ib vss vss sg13_hv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; 40 uA, eight units
+xmsink gout ib vss vss sg13_hv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; 40 uA, eight units, also sinks the shaper input current
 
 * INPUT PAIR AND MIRROR
 * NMOS pair because both inputs sit near vdd - 0.8 V
@@ -80,7 +80,7 @@ xmld1 d1 d1 vdd vdd sg13_hv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=
 xmld2 d2 d1 vdd vdd sg13_hv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 
 * OUTPUT STAGE
-xmout gout d2 vdd vdd sg13_hv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u      ; sinks the shaper input current too
+xmout gout d2 vdd vdd sg13_hv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u      ; pull-up, gm for the second pole
 xcc ccz gout cap_cmim w=16.3u l=16.3u                                                        ; Miller, 0.4 pF
 xrz d2 ccz vss rppd w=0.5u l=3.9u b=0                                                        ; 2.1 kOhm, about 1/gm of the output device
 

@@ -48,7 +48,7 @@ Failures met inside the blocks:
 
 **R5, return edge.** `function` fires 10, 1 and 10 fC back to back and counts exactly two hits at every corner (run). Each return edge gives a negative excursion of about -165 mV for 12 us per 10 fC and a turn-off pulse under 0.12 fC (sim function, tt).
 
-**R6, CPU time.** Each bench's CPU time at tt, from one `signoff sim` each with no mismatch samples, is below. At slow and for some mismatch samples the 20 ms transient operating point adds about a minute to a run. The whole `signoff run` took 10 min 8 s on 8 cores (57 min of CPU). The CI time is in the closing part of these notes.
+**R6, CPU time.** Each bench's CPU time at tt, from one `signoff sim` each with no mismatch samples, is below. At slow and for some mismatch samples the 20 ms transient operating point adds about a minute to a run. The whole `signoff run` took 10 min 8 s on 8 cores (57 min of CPU). `.ci/run` on a clean clone with an empty HOME, with its package installs, the tests and the whole sign-off, took 10 min 2 s on 8 cores (53 min of CPU), inside the 30 minutes that CI aims at.
 
 | Bench | CPU at tt (s) | Runs in the whole sign-off |
 |---|---|---|
