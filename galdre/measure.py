@@ -185,13 +185,3 @@ def gain_error(gain, reference):
     if reference == 0 or not np.isfinite(reference) or not np.isfinite(gain):
         raise MeasurementError("reference gain must be finite and non-zero")
     return float(100.0 * abs(gain / reference - 1.0))
-
-
-def worst(values):
-    """Largest of several figures of one kind (for example one per leakage)."""
-    values = [float(value) for value in values]
-    if not values:
-        raise MeasurementError("no values")
-    if not all(np.isfinite(values)):
-        raise MeasurementError("NaN or infinite value")
-    return max(values)

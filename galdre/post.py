@@ -39,11 +39,13 @@ def function(folder):
 
 
 def channel(folder):
-    base, t_peak, amplitude = _pulse(measure.read_table(folder / "channel.txt"))
+    table = measure.read_table(folder / "channel.txt")
+    base, _, amplitude = _pulse(table)
+    peaking = measure.peaking_time(table["time"], table["v(out)"], PULSE_START, PULSE_START + 7e-6)
     return {
         "baseline_v": base,
         "gain_mv_fc": 1000 * amplitude / 10.0,
-        "peak_time_us": 1e6 * (t_peak - PULSE_START),
+        "peak_time_us": 1e6 * peaking,
     }
 
 

@@ -153,15 +153,6 @@ def test_gain_error_in_percent_and_symmetric_in_sign():
         measure.gain_error(1.0, 0.0)
 
 
-def test_worst_picks_the_largest_in_either_order():
-    assert measure.worst([0.2, 0.7]) == 0.7
-    assert measure.worst([0.7, 0.2]) == 0.7
-    with pytest.raises(MeasurementError):
-        measure.worst([])
-    with pytest.raises(MeasurementError):
-        measure.worst([0.1, float("nan")])
-
-
 def test_operating_point_fallback_fails(tmp_path):
     good = tmp_path / "good.log"
     good.write_text("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
