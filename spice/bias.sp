@@ -4,9 +4,9 @@
 
 * REFERENCE, 5 UA IN
 * Unit fingers carry 1 uA: NMOS 1u/4u, PMOS 2u/4u, long for output resistance.
-xmnref iref iref vss vss sg13_hv_nmos w=5u l=4u ng=5 as=1.1p ad=1.1p ps=8.2u pd=8.2u
+xmnref iref iref vss vss sg13_hv_nmos w=5u l=4u ng=5 as=1.1p ad=1.1p ps=8.2u pd=8.2u         ; five units for 5 uA
 xmnpd pdiode iref vss vss sg13_hv_nmos w=5u l=4u ng=5 as=1.1p ad=1.1p ps=8.2u pd=8.2u
-xmpd pdiode pdiode vdd vdd sg13_hv_pmos w=10u l=4u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u
+xmpd pdiode pdiode vdd vdd sg13_hv_pmos w=10u l=4u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u    ; five units for 5 uA
 
 * BLOCK CURRENTS
 xmpcsa ibcsa pdiode vdd vdd sg13_hv_pmos w=20u l=4u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u    ; 10 uA
@@ -37,14 +37,14 @@ xmsp5 su5 vss su4 vdd sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=
 xmsp6 su6 vss su5 vdd sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmsp7 su7 vss su6 vdd sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmsp8 ptz vss su7 vdd sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmsn ptz pty vss vss sg13_hv_nmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xmkick ptx ptz pty vss sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsn ptz pty vss vss sg13_hv_nmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u      ; cell unit, far stronger than the pull-up
+xmkick ptx ptz pty vss sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u           ; small, only to start the cell
 
 * RESET GATE VGF
 * Ten Mf units at 100 nA each give the gate voltage for that density, and the PTAT
 * current through rshift lifts it so that Mf idles near picoamperes at every
 * temperature. The same current is taken back out below, so Mr keeps 1 uA from iref.
-xmr gshift gshift vrefpz vrefpz sg13_hv_pmos w=5u l=10u ng=10 as=1.1p ad=0.95p ps=10.4u pd=8.8u
+xmr gshift gshift vrefpz vrefpz sg13_hv_pmos w=5u l=10u ng=10 as=1.1p ad=0.95p ps=10.4u pd=8.8u ; ten Mf fingers, well on its source like Mf
 xmnr gshift iref vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u       ; 1 uA for Mr
 xmpshift vgf ptx vdd vdd sg13_hv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u        ; PTAT current into rshift
 xmnshift gshift pty vss vss sg13_hv_nmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; and back out

@@ -28,15 +28,15 @@ xmp4 vint p3 vdd vdd sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * INTEGRATOR, 20 PF
 * Returned to vbl, so vint starts near its working point at power-up.
-xcint1 vint vbl cap_cmim w=57.6u l=57.6u
+xcint1 vint vbl cap_cmim w=57.6u l=57.6u   ; 5 pF each, 44 Hz loop unity gain at tt
 xcint2 vint vbl cap_cmim w=57.6u l=57.6u
 xcint3 vint vbl cap_cmim w=57.6u l=57.6u
 xcint4 vint vbl cap_cmim w=57.6u l=57.6u
 
 * OUTPUT TRANSCONDUCTOR, +-10 NA INTO PZIN
-xmo1 d5 vint tail2 vdd sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmo1 d5 vint tail2 vdd sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; long, weak inversion at 5 nA
 xmo2 d6 vbl tail2 vdd sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmd5 d5 d5 vss vss sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmd5 d5 d5 vss vss sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u              ; 1:1 mirrors to pzin, range +-10 nA
 xmd6 d6 d6 vss vss sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmn5 pzin d5 vss vss sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; sinks when out is high
 xmn6 p7 d6 vss vss sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u

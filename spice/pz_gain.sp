@@ -87,7 +87,7 @@ xrz d2 ccz vss rppd w=0.5u l=3.9u b=0                                           
 * VREF_PZ REPLICA
 * Four fingers of the CSA input transistor at its current density (3.75 uA a finger), so
 * that pzin sits at the CSA input level and Mpz sees the drain voltage of Mf.
-xmrep vrefpz vrefpz vdd vdd sg13_hv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xmrep vrefpz vrefpz vdd vdd sg13_hv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; 15 uA from three 5 uA sinks
 xmrs1 vrefpz ib vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmrs2 vrefpz ib vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmrs3 vrefpz ib vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -53,7 +53,7 @@ Rows not met yet, and the parts of the specification not built yet (the drawn fr
 | vdd, vss | supply | | 3.0 to 3.6 V and ground |
 | vddd | supply | | 1.08 to 1.32 V for the level shifters |
 
-A strobe injects -Cinj (vinj_hi - vinj_lo) with Cinj = 50 fF. When `inj` falls, the plate returns to `vinj_hi` at about 50 nA, so the opposite charge reaches the CSA over about 12 us for each 10 fC. Change `vinj_lo` only while `inj` is low, and keep `inj` low for about 12 us per 10 fC of step plus 15 us before the next strobe (the `function` bench uses 10 us high and 30 us low for 10 fC).
+A strobe injects -Cinj (vinj_hi - vinj_lo) with Cinj = 50 fF. When `inj` falls, the plate returns to `vinj_hi` at about 50 nA, so the opposite charge reaches the CSA at 0.82 nA, over about 12 us for each 10 fC (`signoff sim spice/tb/blocks.toml injection_tb --corner tt`, and the `function` bench at tt). Change `vinj_lo` only while `inj` is low, and keep `inj` low for about 12 us per 10 fC of step plus 15 us before the next strobe (the `function` bench uses 10 us high and 30 us low for 10 fC).
 
 ## Running it
 
