@@ -21,9 +21,9 @@ xchannel in out hit vth vbl iref vinj_hi vinj_lo inj vdd vddd 0 channel
 cload out 0 1p
 
 .control
-* A failed Newton solution falls back to a 20 ms transient with all sources on, which
-* settles the millisecond filters and the holder (the start-up bench settles in 12 ms).
-optran 1 1 1 10u 20m 0
+* A failed Newton solution falls back to a 50 ms transient with all sources on, which
+* settles the millisecond filters and the holder (the start-up limit is 50 ms).
+optran 1 1 1 10u 50m 0
 echo "galdre: long transient operating point"
 set wr_vecnames
 set wr_singlescale

@@ -3,6 +3,6 @@
 * input hangs on picoamperes and several nodes sit behind filters of up to a millisecond.
 * They are started near their expected levels; the solution itself is not changed.
 .nodeset v(in)={vdd-0.7} v(xchannel.csaout)={vdd-0.7}
-.nodeset v(xchannel.xcsa.bias_n)=1.1 v(xchannel.xcsa.bias_p)={vdd-0.8}
+.nodeset v(xchannel.nbias)=1.3 v(xchannel.pbias)={vdd-0.8} v(xchannel.vcas)=2.1 v(xchannel.vreff)={vdd-0.7}
 .nodeset v(xchannel.xshaper.vr)={0.8+0.88*(vdd-1.5)} v(xchannel.xinj.plate)=1.4
 .nodeset v(xchannel.xblh.vint)=0.8

@@ -28,15 +28,19 @@ xchannel in out hit vth vbl iref vinj_hi vinj_lo inj vdd vddd 0 channel
 cload out 0 1p
 
 .control
-* A failed Newton solution falls back to a 20 ms transient with all sources on, which
-* settles the millisecond filters and the holder (the start-up bench settles in 12 ms).
-optran 1 1 1 10u 20m 0
+* A failed Newton solution falls back to a 50 ms transient with all sources on, which
+* settles the millisecond filters and the holder (the start-up limit is 50 ms).
+optran 1 1 1 10u 50m 0
 echo "galdre: long transient operating point"
 set wr_vecnames
 set wr_singlescale
 noise v(out) isignal dec 20 10 100meg
 setplot noise1
 wrdata noise_spectrum.txt onoise_spectrum
+* per-device integrated output noise, rms volts, for the contributor table
+noise v(out) isignal dec 20 10 100meg 1000
+setplot noise4
+print all > noise_contrib.txt
 save v(out)
 tran 5n 15u
 wrdata noise_pulse.txt v(out)

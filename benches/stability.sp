@@ -1,4 +1,5 @@
 Galdre channel, loop gains of the CSA, gain stage, shaper and baseline holder
+.include spice/channel.sp
 .include benches/common_tester.inc
 vbl0 vbl0 0 0.8
 rbl vbl0 vbl 50
@@ -13,29 +14,22 @@ rstrobe inj0 inj 50
 cdet in 0 3p
 * starting point of the operating point, as in benches/nodeset.inc
 .nodeset v(in)={vdd-0.7} v(csaout)={vdd-0.7}
-.nodeset v(xcsa.bias_n)=1.1 v(xcsa.bias_p)={vdd-0.8}
+.nodeset v(nbias)=1.3 v(pbias)={vdd-0.8} v(vcas)=2.1 v(vreff)={vdd-0.7}
 .nodeset v(xshaper.vr)={0.8+0.88*(vdd-1.5)} v(xinj.plate)=1.4
 .nodeset v(xblh.vint)=0.8
 
 * CHANNEL WITH A PROBE IN EACH LOOP
 * The blocks are wired as in the channel, but the CSA feedback, the gain-stage feedback
 * and the holder input each pass through a probe source for Middlebrook's double injection.
-xbias iref vrefpz vgf ibcsa ibgain ibshaper ibdisc ibblh ibinj vdd 0 bias
-xcsa in csaout csafb vgf ibcsa vdd 0 csa
-xpz csaout pzin gout gfb vrefpz vgf ibgain vdd 0 pz_gain
+xbias iref vrefpz vreff vgf nbias pbias vcas ibgain ibshaper ibdisc ibblh ibinj vdd 0 bias
+xfe in csaout csafb pzin gout gfb vrefpz vreff vgf nbias pbias vcas ibgain vdd 0 front_end
 xshaper gout out vrefpz vbl ibshaper vdd 0 shaper
 xblh blhin vbl pzin ibblh vdd 0 blh
 xdisc out vth hit ibdisc vdd vddd 0 discriminator
 xinj in inj vinj_hi vinj_lo ibinj vdd vddd 0 injection
 cload out 0 1p
 
-xwin in 0 cparasitic c=30f
-xwcsa csaout 0 cparasitic c=40f
-xwpz pzin 0 cparasitic c=20f
-xwgout gout 0 cparasitic c=50f
-xwout out 0 cparasitic c=60f
-xwref vrefpz 0 cparasitic c=80f
-xwvgf vgf 0 cparasitic c=40f
+xwires in csaout pzin gout out vrefpz vreff vgf hit nbias pbias vcas ibgain ibshaper ibdisc ibblh ibinj 0 wire_loads
 
 vpcsa csafb csaout dc 0 ac 0
 ipcsa 0 csaout dc 0 ac 0
@@ -48,9 +42,9 @@ ipshp 0 xshaper.vr dc 0 ac 0
 ipbuf 0 xshaper.vrdiv dc 0 ac 0
 
 .control
-* A failed Newton solution falls back to a 20 ms transient with all sources on, which
-* settles the millisecond filters and the holder (the start-up bench settles in 12 ms).
-optran 1 1 1 10u 20m 0
+* A failed Newton solution falls back to a 50 ms transient with all sources on, which
+* settles the millisecond filters and the holder (the start-up limit is 50 ms).
+optran 1 1 1 10u 50m 0
 echo "galdre: long transient operating point"
 * loop gain T = (Tv Ti - 1)/(Tv + Ti + 2) from a voltage and a current injection
 * at a break from node x (driver) to node y (feedback side)

@@ -26,8 +26,9 @@ cload out 0 1p
 set wr_vecnames
 set wr_singlescale
 save v(out) v(vbl)
-* Loose step after the ramp: the holder and the reset settle over milliseconds.
-tran 100n 20m 0 2u uic
+* Loose step after the ramp: the holder and the reset settle over milliseconds. The run
+* stops at 30 ms, so a channel that has not settled by then gives no figure at all.
+tran 100n 30m 0 2u uic
 wrdata startup.txt v(out) v(vbl)
 .endc
 .end

@@ -86,8 +86,8 @@ def check_operating_points(log):
 
     The default fallback runs 10 us, which leaves the millisecond filters and latches of
     the channel unsettled, so a run that used it gives no figures. A deck that sets a
-    20 ms transient operating point (optran) says so in the log, and its fallback is
-    accepted, because 20 ms settles the channel from power-up.
+    50 ms transient operating point (optran) says so in the log, and its fallback is
+    accepted, because 50 ms, the start-up limit, settles the channel from power-up.
     """
     log = Path(log)
     if not log.is_file():
@@ -142,6 +142,17 @@ def undershoot(time, value, base, amplitude, start, stop):
     return float(max(0.0, base - v.min()) / amplitude)
 
 
+def tail(time, value, base, amplitude, start, stop):
+    """Height above the baseline after the pulse, as a fraction of the pulse amplitude.
+
+    A waveform that stays at or below the baseline over [start, stop] gives 0.
+    """
+    if amplitude <= 0:
+        raise MeasurementError("pulse amplitude must be positive")
+    _, v = _window(time, value, start, stop)
+    return float(max(0.0, v.max() - base) / amplitude)
+
+
 def rising_edges(time, value, low, high):
     """Count rising edges that go from below low to above high, so chatter between the
     two levels is not counted twice."""
@@ -185,3 +196,52 @@ def gain_error(gain, reference):
     if reference == 0 or not np.isfinite(reference) or not np.isfinite(gain):
         raise MeasurementError("reference gain must be finite and non-zero")
     return float(100.0 * abs(gain / reference - 1.0))
+
+
+# NOISE SUMMARY
+
+def read_noise_summary(path):
+    """Per-device integrated output noise from ngspice's `print all` of a noise summary.
+
+    Returns (total, devices): the rms output noise and a dict of device name to its rms
+    noise. A device's total is the entry whose name is not a part of another entry's
+    (`...xm1.nsg13_hv_pmos`, not `...xm1.nsg13_hv_pmos_idid`). Names lose the `onoise_total_`
+    prefix, the element letter and the model name, so `n.xchannel.xcsa.xm1.nsg13_hv_pmos`
+    becomes `xchannel.xcsa.xm1`.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    entries = {}
+    total = None
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        name, equals, value = line.rpartition(" = ")
+        if not equals:
+            raise MeasurementError(f"{path}:{number}: not a `name = value` line")
+        try:
+            rms = float(value)
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: not a number in {line.strip()}") from None
+        if not np.isfinite(rms) or rms < 0:
+            raise MeasurementError(f"{path}:{number}: noise must be finite and not negative")
+        if name == "onoise_total":
+            total = rms
+        elif name.startswith("onoise_total_"):
+            entries[name[len("onoise_total_"):]] = rms
+    if total is None or not entries:
+        raise MeasurementError(f"{path}: no onoise_total summary")
+
+    groups = {}
+    for name in entries:
+        head, _, tail = name.rpartition(".")
+        groups.setdefault(head, []).append(tail)
+    devices = {}
+    for head, tails in groups.items():
+        for tail in tails:
+            if any(tail != other and tail.startswith(other) and tail[len(other)] in "_ " for other in tails):
+                continue
+            label = head.split(".", 1)[1] if head[:2] in ("n.", "r.", "m.") else head
+            devices[label or tail] = entries[f"{head}.{tail}" if head else tail]
+    return total, devices

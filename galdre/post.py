@@ -83,8 +83,12 @@ def noise(folder):
 def leakage(folder):
     table = measure.read_table(folder / "leakage.txt")
     base, t_peak, amplitude = _pulse(table)
-    depth = measure.undershoot(table["time"], table["v(out)"], base, amplitude, t_peak + 8e-6, table["time"][-1])
-    return {"undershoot_pct": 100 * depth, "peak_v": amplitude}
+    after = (table["time"], table["v(out)"], base, amplitude, t_peak + 8e-6, table["time"][-1])
+    return {
+        "undershoot_pct": 100 * measure.undershoot(*after),
+        "tail_pct": 100 * measure.tail(*after),
+        "peak_v": amplitude,
+    }
 
 
 def baseline(folder):

@@ -26,21 +26,21 @@ xmn2 vint d2 vss vss sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmp3 p3 p3 vdd vdd sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmp4 vint p3 vdd vdd sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* INTEGRATOR, 20 PF
+* INTEGRATOR, 6.5 PF
 * Returned to vbl, so vint starts near its working point at power-up.
-xcint1 vint vbl cap_cmim w=57.6u l=57.6u   ; 5 pF each, 44 Hz loop unity gain at tt
-xcint2 vint vbl cap_cmim w=57.6u l=57.6u
-xcint3 vint vbl cap_cmim w=57.6u l=57.6u
-xcint4 vint vbl cap_cmim w=57.6u l=57.6u
+xcint vint vbl cap_cmim w=65.8u l=65.8u   ; 44 Hz loop unity gain at tt with the long output stage
 
 * OUTPUT TRANSCONDUCTOR, +-10 NA INTO PZIN
-xmo1 d5 vint tail2 vdd sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; long, weak inversion at 5 nA
-xmo2 d6 vbl tail2 vdd sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmd5 d5 d5 vss vss sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u              ; 1:1 mirrors to pzin, range +-10 nA
-xmd6 d6 d6 vss vss sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmn5 pzin d5 vss vss sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; sinks when out is high
-xmn6 p7 d6 vss vss sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmp7 p7 p7 vdd vdd sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmp6 pzin p7 vdd vdd sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; sources when out is low
+* Every device of this stage is long enough to run in strong inversion at 5 nA. Its
+* current noise, which flows into pzin, is then about a third of the shot noise it
+* had in weak inversion, and the range is still the whole 10 nA tail.
+xmo1 d5 vint tail2 vdd sg13_hv_pmos w=0.5u l=80u as=0.17p ad=0.17p ps=1.68u pd=1.68u          ; gm/Id near 7 at 5 nA
+xmo2 d6 vbl tail2 vdd sg13_hv_pmos w=0.5u l=80u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmd5 d5 d5 vss vss sg13_hv_nmos w=0.5u l=200u as=0.17p ad=0.17p ps=1.68u pd=1.68u              ; 1:1 mirrors to pzin, gm/Id near 7
+xmd6 d6 d6 vss vss sg13_hv_nmos w=0.5u l=200u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmn5 pzin d5 vss vss sg13_hv_nmos w=0.5u l=200u as=0.17p ad=0.17p ps=1.68u pd=1.68u          ; sinks when out is high
+xmn6 p7 d6 vss vss sg13_hv_nmos w=0.5u l=200u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp7 p7 p7 vdd vdd sg13_hv_pmos w=0.5u l=80u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp6 pzin p7 vdd vdd sg13_hv_pmos w=0.5u l=80u as=0.17p ad=0.17p ps=1.68u pd=1.68u          ; sources when out is low
 
 .ends blh

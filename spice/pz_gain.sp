@@ -1,6 +1,6 @@
 * Pole-zero network and gain stage of the Galdre channel
 
-.subckt pz_gain csaout pzin gout gfb vrefpz vgf ib vdd vss
+.subckt pz_gain csaout pzin gout gfb vrefpz vreff vgf ib vdd vss
 
 * POLE-ZERO NETWORK
 * Mpz and Cpz are 20 copies of the Mf and Cf units of the CSA, so the zero tracks the
@@ -73,11 +73,12 @@ xmtail4 tail ib vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.6
 xmsink gout ib vss vss sg13_hv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; 40 uA, eight units, also sinks the shaper input current
 
 * INPUT PAIR AND MIRROR
-* NMOS pair because both inputs sit near vdd - 0.8 V
+* NMOS pair because both inputs sit near vdd - 0.8 V. The reference side takes vrefpz
+* through the filter in the bias block, so the replica's noise stays off pzin.
 xmin1 d1 pzin tail vss sg13_hv_nmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u    ; weak inversion, area for 1/f noise
-xmin2 d2 vrefpz tail vss sg13_hv_nmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xmld1 d1 d1 vdd vdd sg13_hv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u     ; wide to keep Vsg low for the pair's headroom at fast
-xmld2 d2 d1 vdd vdd sg13_hv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xmin2 d2 vreff tail vss sg13_hv_nmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xmld1 d1 d1 vdd vdd sg13_hv_pmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u     ; low gm for noise, 0.3 V left to the pair at fast
+xmld2 d2 d1 vdd vdd sg13_hv_pmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * OUTPUT STAGE
 xmout gout d2 vdd vdd sg13_hv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u      ; pull-up, gm for the second pole

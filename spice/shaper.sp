@@ -123,29 +123,33 @@ xcc2 cz2 vbuf cap_cmim w=51.5u l=51.5u ; 4 pF
 
 * REFERENCE FILTER
 * Noise on vr reaches out with a gain of 8.3, so the buffer output is low-passed at 270 Hz.
-* No DC current flows here, so rhigh is used to keep the 20 M short. Allow about 5 ms (8 ms slow) after power-up before the first measurement.
-xrflt1 vbuf rflt1 vss rhigh w=0.5u l=310u b=0 ; 20 M
-xrflt2 rflt1 rflt2 vss rhigh w=0.5u l=310u b=0
-xrflt3 rflt2 rflt3 vss rhigh w=0.5u l=310u b=0
-xrflt4 rflt3 rflt4 vss rhigh w=0.5u l=310u b=0
-xrflt5 rflt4 rflt5 vss rhigh w=0.5u l=310u b=0
-xrflt6 rflt5 rflt6 vss rhigh w=0.5u l=310u b=0
-xrflt7 rflt6 rflt7 vss rhigh w=0.5u l=310u b=0
-xrflt8 rflt7 rflt8 vss rhigh w=0.5u l=310u b=0
-xrflt9 rflt8 rflt9 vss rhigh w=0.5u l=310u b=0
-xrflt10 rflt9 rflt10 vss rhigh w=0.5u l=310u b=0
-xrflt11 rflt10 rflt11 vss rhigh w=0.5u l=310u b=0
-xrflt12 rflt11 rflt12 vss rhigh w=0.5u l=310u b=0
-xrflt13 rflt12 rflt13 vss rhigh w=0.5u l=310u b=0
-xrflt14 rflt13 rflt14 vss rhigh w=0.5u l=310u b=0
-xrflt15 rflt14 rflt15 vss rhigh w=0.5u l=310u b=0
-xrflt16 rflt15 rflt16 vss rhigh w=0.5u l=310u b=0
-xrflt17 rflt16 rflt17 vss rhigh w=0.5u l=310u b=0
-xrflt18 rflt17 rflt18 vss rhigh w=0.5u l=310u b=0
-xrflt19 rflt18 rflt19 vss rhigh w=0.5u l=310u b=0
-xrflt20 rflt19 vr vss rhigh w=0.5u l=310u b=0
-xcflt1 vr vss cap_cmim w=100u l=100u ; 30 pF
-xcflt2 vr vss cap_cmim w=100u l=100u
+* No DC current flows here, so rhigh keeps the 10 MOhm short, and the 60 pF are MOS
+* capacitors held in accumulation (gate above the well), for three times the density
+* of cap_cmim. Allow about 5 ms after power-up before the first measurement.
+xrflt1 vbuf rflt1 vss rhigh w=0.5u l=155u b=0 ; 10 M
+xrflt2 rflt1 rflt2 vss rhigh w=0.5u l=155u b=0
+xrflt3 rflt2 rflt3 vss rhigh w=0.5u l=155u b=0
+xrflt4 rflt3 rflt4 vss rhigh w=0.5u l=155u b=0
+xrflt5 rflt4 rflt5 vss rhigh w=0.5u l=155u b=0
+xrflt6 rflt5 rflt6 vss rhigh w=0.5u l=155u b=0
+xrflt7 rflt6 rflt7 vss rhigh w=0.5u l=155u b=0
+xrflt8 rflt7 rflt8 vss rhigh w=0.5u l=155u b=0
+xrflt9 rflt8 rflt9 vss rhigh w=0.5u l=155u b=0
+xrflt10 rflt9 rflt10 vss rhigh w=0.5u l=155u b=0
+xrflt11 rflt10 rflt11 vss rhigh w=0.5u l=155u b=0
+xrflt12 rflt11 rflt12 vss rhigh w=0.5u l=155u b=0
+xrflt13 rflt12 rflt13 vss rhigh w=0.5u l=155u b=0
+xrflt14 rflt13 rflt14 vss rhigh w=0.5u l=155u b=0
+xrflt15 rflt14 rflt15 vss rhigh w=0.5u l=155u b=0
+xrflt16 rflt15 rflt16 vss rhigh w=0.5u l=155u b=0
+xrflt17 rflt16 rflt17 vss rhigh w=0.5u l=155u b=0
+xrflt18 rflt17 rflt18 vss rhigh w=0.5u l=155u b=0
+xrflt19 rflt18 rflt19 vss rhigh w=0.5u l=155u b=0
+xrflt20 rflt19 vr vss rhigh w=0.5u l=155u b=0
+xcflta vss vr vss vss sg13_hv_pmos w=340u l=10u ng=34 as=62p ad=62p ps=684u pd=684u ; 4 x 15 pF
+xcfltb vss vr vss vss sg13_hv_pmos w=340u l=10u ng=34 as=62p ad=62p ps=684u pd=684u
+xcfltc vss vr vss vss sg13_hv_pmos w=340u l=10u ng=34 as=62p ad=62p ps=684u pd=684u
+xcfltd vss vr vss vss sg13_hv_pmos w=340u l=10u ng=34 as=62p ad=62p ps=684u pd=684u
 
 * FILTER NETWORK
 * MFB biquad, 9.0 k unit: R1 = 3, R2 = 22, R3 = 3 units

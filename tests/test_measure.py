@@ -78,10 +78,39 @@ def test_undershoot_is_depth_below_baseline_over_amplitude():
     assert measure.undershoot(time, value, 0.8, 1.4, 5e-6, 10e-6) == 0.0
 
 
+def test_tail_is_height_above_baseline_over_amplitude():
+    time = np.linspace(0, 10e-6, 101)
+    value = np.full_like(time, 0.8)
+    value[70] = 0.828
+    assert measure.tail(time, value, 0.8, 1.4, 5e-6, 10e-6) == pytest.approx(0.02)
+    # an undershoot is not a tail, and the sign does not flip
+    value[70] = 0.772
+    assert measure.tail(time, value, 0.8, 1.4, 5e-6, 10e-6) == 0.0
+    # the tail before the window is not seen
+    value[70] = 0.8
+    value[20] = 0.9
+    assert measure.tail(time, value, 0.8, 1.4, 5e-6, 10e-6) == 0.0
+
+
+def test_tail_and_undershoot_pick_the_worst_in_either_order():
+    time = np.linspace(0, 10e-6, 101)
+    value = np.full_like(time, 0.8)
+    value[60], value[80] = 0.807, 0.814
+    assert measure.tail(time, value, 0.8, 1.4, 5e-6, 10e-6) == pytest.approx(0.01)
+    value[60], value[80] = 0.814, 0.807
+    assert measure.tail(time, value, 0.8, 1.4, 5e-6, 10e-6) == pytest.approx(0.01)
+    value[60], value[80] = 0.793, 0.786
+    assert measure.undershoot(time, value, 0.8, 1.4, 5e-6, 10e-6) == pytest.approx(0.01)
+    value[60], value[80] = 0.786, 0.793
+    assert measure.undershoot(time, value, 0.8, 1.4, 5e-6, 10e-6) == pytest.approx(0.01)
+
+
 def test_undershoot_rejects_non_positive_amplitude():
     time = np.linspace(0, 1e-6, 11)
     with pytest.raises(MeasurementError):
         measure.undershoot(time, np.zeros(11), 0.0, 0.0, 0, 1e-6)
+    with pytest.raises(MeasurementError):
+        measure.tail(time, np.zeros(11), 0.0, -1.0, 0, 1e-6)
 
 
 def test_rising_edges_counts_whole_edges_only():
@@ -169,3 +198,58 @@ def test_long_transient_operating_point_is_accepted(tmp_path):
     long_op = tmp_path / "long.log"
     long_op.write_text("galdre: long transient operating point\nNote: Transient op started\nNote: Transient op finished successfully\n")
     measure.check_operating_points(long_op)
+
+
+# NOISE SUMMARY
+
+def test_noise_summary_keeps_device_totals_only():
+    total, devices = measure.read_noise_summary(CASES / "noise_summary_ok.txt")
+    assert total == pytest.approx(5e-4)
+    assert devices == pytest.approx({
+        "xchannel.xfe.xcsa.xm1": 4e-4,
+        "xchannel.xfe.xpz.xrd1": 2e-4,
+        "xchannel.xfe.xcsa.xcf": 1e-7,
+        "rshot": 2.2e-4,
+    })
+
+
+def test_noise_summary_ranking_does_not_depend_on_line_order(tmp_path):
+    lines = (CASES / "noise_summary_ok.txt").read_text().splitlines()
+    reversed_file = tmp_path / "reversed.txt"
+    reversed_file.write_text("\n".join(reversed(lines)) + "\n")
+    forward = measure.read_noise_summary(CASES / "noise_summary_ok.txt")
+    backward = measure.read_noise_summary(reversed_file)
+    assert backward[0] == forward[0]
+    assert backward[1] == pytest.approx(forward[1])
+    assert max(backward[1], key=backward[1].get) == "xchannel.xfe.xcsa.xm1"
+
+
+@pytest.mark.parametrize("name", ["noise_summary_garbled.txt", "noise_summary_no_total.txt",
+                                  "empty.txt", "missing.txt"])
+def test_noise_summary_rejects_bad_input(name):
+    with pytest.raises(MeasurementError):
+        measure.read_noise_summary(CASES / name)
+
+
+def test_noise_summary_rejects_negative_noise(tmp_path):
+    bad = tmp_path / "negative.txt"
+    bad.write_text("onoise_total = 5e-4\nonoise_total_rshot = -2.2e-4\n")
+    with pytest.raises(MeasurementError):
+        measure.read_noise_summary(bad)
+
+
+def test_noise_table_converts_to_electrons(tmp_path):
+    from galdre import noise_table
+
+    (tmp_path / "noise_contrib.txt").write_text((CASES / "noise_summary_ok.txt").read_text())
+    time, value = cr_rc2(0.5 / (2 * np.exp(-2)), start=5e-6, stop=15e-6)
+    rows = "\n".join(f"{t:.6e} {v:.9f}" for t, v in zip(time, value))
+    (tmp_path / "noise_pulse.txt").write_text("time v(out)\n" + rows + "\n")
+
+    enc, ranked = noise_table.contributors(tmp_path)
+    volts_per_electron = 0.5 / 10e-15 * 1.602176634e-19
+    assert enc == pytest.approx(5e-4 / volts_per_electron, rel=1e-3)
+    assert [name for name, _ in ranked] == ["xchannel.xfe.xcsa.xm1", "rshot", "xchannel.xfe.xpz.xrd1",
+                                            "xchannel.xfe.xcsa.xcf"]
+    assert ranked[0][1] == pytest.approx(4e-4 / volts_per_electron, rel=1e-3)
+    assert "| xfe.xcsa.xm1 |" in noise_table.markdown(tmp_path, 2)

@@ -7,10 +7,9 @@ iiref vdd iref 5u
 vref vref0 0 {vdd-0.8}
 rref vref0 vrefpz 5k
 
-xdut iref vrefpz vgf ibcsa ibgain ibshaper ibdisc ibblh ibinj vdd 0 bias
+xdut iref vrefpz vreff vgf nbias pbias vcas ibgain ibshaper ibdisc ibblh ibinj vdd 0 bias
 
 * block inputs as 0.8 V sinks
-vcsa ibcsa 0 0.8
 vgain ibgain 0 0.8
 vshp ibshaper 0 0.8
 vdisc ibdisc 0 0.8
@@ -23,7 +22,6 @@ xmf mfd vgf vrefpz vrefpz sg13_hv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u p
 
 .control
 op
-let icsa = i(vcsa)*1e6
 let igain = i(vgain)*1e6
 let ishp = i(vshp)*1e6
 let idisc = i(vdisc)*1e6
@@ -35,7 +33,6 @@ let idd = -i(vsup)*1e6
 let iptat = @n.xdut.xmn2.nsg13_hv_nmos[ids]*1e6
 echo "bias_iptat_ua = $&iptat"
 print v(xdut.pty) v(xdut.ptz) v(xdut.ptx) v(xdut.pts) @n.xdut.xmkick.nsg13_hv_nmos[ids] @n.xdut.xmsp8.nsg13_hv_pmos[ids]
-echo "bias_ibcsa_ua = $&icsa"
 echo "bias_ibgain_ua = $&igain"
 echo "bias_ibshaper_ua = $&ishp"
 echo "bias_ibdisc_ua = $&idisc"

@@ -1,6 +1,7 @@
 csa loop-gain testbench
 
 .include spice/csa.sp
+.include spice/bias.sp
 
 * VGF FROM THE CSA_TB SWEEP
 .param vgf = {vdd > 3.5 ? 2.9222 : vdd < 3.1 ? 1.6815 : 2.3043}
@@ -32,14 +33,24 @@ cwire top 0 50f
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
-iib vdd ib 10u
+* The CSA's gate lines come from the bias block, on a supply of their own so that
+* the supply current printed is the CSA's.
+vbsup vddbias 0 {vdd}
+iiref vddbias iref 5u
+vrefpz vrefpz 0 {vdd-0.65}
+xbias iref vrefpz vreff vgfb nbias pbias vcas ibgain ibshaper ibdisc ibblh ibinj vddbias 0 bias
+rbgain ibgain 0 100k
+rbshp ibshaper 0 100k
+rbdisc ibdisc 0 100k
+rbblh ibblh 0 100k
+rbinj ibinj 0 100k
 vgf vgf 0 {vgf}
 
 * DETECTOR AND CHANNEL UNDER TEST
 cdet in 0 3p
 cpar in 0 0.05p
 ileak in 0 dc 0
-xcsa in out out vgf ib vdd 0 csa
+xcsa in out out vgf nbias pbias vcas vdd 0 csa
 xload out pz cpz
 vpz pz 0 {vdd-0.65}
 
@@ -47,14 +58,13 @@ vpz pz 0 {vdd-0.65}
 * A bench servo holds the output at the closed-loop level at DC, because an open-loop input
 * would have to be set to a microvolt. Its large inductor and capacitor open it above 1 mHz.
 vddb vddb 0 {vdd}
-iibb vddb ibb 10u
 eerror error 0 outb out 1
 lservo error servo 1e6
 cservo servo 0 1e3
 efollow follow 0 in 0 1
 eservo inbias follow servo 0 1
 vinb inb inbias dc 0 ac 1
-xopen inb outb outb vgf ibb vddb 0 csa
+xopen inb outb outb vgf nbias pbias vcas vddb 0 csa
 xloadb outb pz cpz
 
 * RETURN COPIES, DETECTOR AND TEST MODE
@@ -62,14 +72,12 @@ xloadb outb pz cpz
 * Each input is tied to the closed-loop input through a large inductor, because a floating
 * input node made the op fail.
 vddr vddr 0 {vdd}
-iibd vddr ibd 10u
 ed outd 0 outb 0 1
-xdet ind outd outd vgf ibd vddr 0 csa
+xdet ind outd outd vgf nbias pbias vcas vddr 0 csa
 cdetd ind 0 3.05p
 ldet ind in 1e9
-iibt vddr ibt 10u
 et outt 0 outb 0 1
-xtest int outt outt vgf ibt vddr 0 csa
+xtest int outt outt vgf nbias pbias vcas vddr 0 csa
 ctest int 0 0.1p
 ltest int in 1e9
 

@@ -1,6 +1,7 @@
 csa noise testbench
 
 .include spice/csa.sp
+.include spice/bias.sp
 
 * VGF FROM THE CSA_TB SWEEP
 .param vgf = {vdd > 3.5 ? 2.9222 : vdd < 3.1 ? 1.6815 : 2.3043}
@@ -32,7 +33,17 @@ cwire top 0 50f
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
-iib vdd ib 10u
+* The CSA's gate lines come from the bias block, on a supply of their own so that
+* the supply current printed is the CSA's.
+vbsup vddbias 0 {vdd}
+iiref vddbias iref 5u
+vrefpz vrefpz 0 {vdd-0.65}
+xbias iref vrefpz vreff vgfb nbias pbias vcas ibgain ibshaper ibdisc ibblh ibinj vddbias 0 bias
+rbgain ibgain 0 100k
+rbshp ibshaper 0 100k
+rbdisc ibdisc 0 100k
+rbblh ibblh 0 100k
+rbinj ibinj 0 100k
 vgf vgf 0 {vgf}
 
 * DETECTOR AND CHANNEL UNDER TEST
@@ -40,7 +51,7 @@ cdet in 0 3p
 cpar in 0 0.05p
 ileak in 0 dc 0
 isig in 0 dc 0 ac 1
-xcsa in out out vgf ib vdd 0 csa
+xcsa in out out vgf nbias pbias vcas vdd 0 csa
 xload out pz cpz
 vpz pz 0 {vdd-0.65}
 

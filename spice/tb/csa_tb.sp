@@ -1,6 +1,7 @@
 csa testbench
 
 .include spice/csa.sp
+.include spice/bias.sp
 
 * GAIN STAGE LOAD
 .subckt cpz top bottom
@@ -29,7 +30,17 @@ cwire top 0 50f
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
-iib vdd ib 10u
+* The CSA's gate lines come from the bias block, on a supply of their own so that
+* the supply current printed is the CSA's.
+vbsup vddbias 0 {vdd}
+iiref vddbias iref 5u
+vrefpz vrefpz 0 {vdd-0.65}
+xbias iref vrefpz vreff vgfb nbias pbias vcas ibgain ibshaper ibdisc ibblh ibinj vddbias 0 bias
+rbgain ibgain 0 100k
+rbshp ibshaper 0 100k
+rbdisc ibdisc 0 100k
+rbblh ibblh 0 100k
+rbinj ibinj 0 100k
 vgf vgf 0 2.2
 
 * DETECTOR AND CHANNEL UNDER TEST
@@ -38,7 +49,7 @@ cpar in 0 0.05p
 ileak in 0 dc 0
 * 1 fC at 1 us and 28 fC at 2 us, 10 ns each
 isig in 0 dc 0 ac 1 pwl(0 0 1u 0 1.002u 0.1u 1.010u 0.1u 1.012u 0 2u 0 2.002u 2.8u 2.010u 2.8u 2.012u 0)
-xcsa in out out vgf ib vdd 0 csa
+xcsa in out out vgf nbias pbias vcas vdd 0 csa
 xload out pz cpz
 vpz pz 0 2.6
 

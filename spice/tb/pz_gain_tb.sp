@@ -13,7 +13,8 @@ evgf vgf 0 vrefpz 0 1
 vgfo vgf0 vgf 0.4
 rgf vgf0 vgfin 1k
 
-xdut csaout pzin gout gfb vrefpz vgfin ib vdd 0 pz_gain
+* the reference input is tied to vrefpz here; its filter is part of the bias block
+xdut csaout pzin gout gfb vrefpz vrefpz vgfin ib vdd 0 pz_gain
 
 * break point of the gain loop for Middlebrook's double injection
 vloop gfb gout dc 0 ac 0
