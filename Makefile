@@ -3,8 +3,12 @@ PYTHON ?= python3
 VENV := build/venv
 CONFIG := signoff/galdre.toml
 CORNER ?= tt
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+CROSSINGS := ss_cold_3v0,ss_cold_3v6,ff_hot_3v0,ff_hot_3v6_rc_wcs,ss_cold_3v0_rc_bcs
+CROSSING_CONFIGS := benches/crossings.toml spice/tb/crossings.toml
+CROSSING_JOBS ?= 2
 
-.PHONY: function test signoff bench clean
+.PHONY: function test signoff bench crossings layout layout-png clean
 
 # main job: three tester steps through the injection capacitor, at typical
 function: $(VENV)/stamp
@@ -17,8 +21,25 @@ test: $(VENV)/stamp
 bench: $(VENV)/stamp
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: $(VENV)/stamp
+signoff: $(VENV)/stamp layout
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $(CONFIG)
+
+# every channel and block bench once at each crossing corner, CROSSING_JOBS runs at a time, into doc/crossings.md
+crossings: $(VENV)/stamp
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	$(VENV)/bin/python -m galdre.crossings commands $(CROSSING_CONFIGS) --corners $(CROSSINGS) > build/crossings/commands
+	-PATH="$(CURDIR)/$(VENV)/bin:$$PATH" xargs -P $(CROSSING_JOBS) -I COMMAND sh -c COMMAND < build/crossings/commands
+	$(VENV)/bin/python -m galdre.crossings report $(CROSSING_CONFIGS) --corners $(CROSSINGS) --output doc/crossings.md
+
+# the drawn front end, from the kit's PCells; its picture for the documents
+layout: build/layout/front_end.gds
+
+build/layout/front_end.gds: layout/front_end.py
+	$(KLAYOUT_PYTHON) layout/front_end.py
+
+layout-png: layout
+	$(KLAYOUT_PYTHON) layout/front_end_png.py
 
 $(VENV)/stamp: requirements.txt
 	$(PYTHON) -m venv $(VENV)

@@ -25,11 +25,13 @@ cload out 0 1p
 
 .control
 * A failed Newton solution falls back to a 50 ms transient with all sources on, which
-* settles the millisecond filters and the holder (the start-up limit is 50 ms).
+* settles the millisecond filters and the holder (the start-up limit is 50 ms). Skipping
+* Newton or its stepping was tried and made things worse, because the transient's first
+* point is itself a cold DC solution, which failed at several corners and samples.
 optran 1 1 1 10u 50m 0
 echo "galdre: long transient operating point"
 save v(xchannel.gout)
-tran 2n 8u
+tran 10n 8u
 meas tran base avg v(xchannel.gout) from=3u to=4.95u
 meas tran low min v(xchannel.gout) from=5u to=7u
 let fe_gain_mv_fc = (base - low)*1000/10

@@ -11,17 +11,17 @@ xdisc out vth hit ibdisc vdd vddd vss discriminator
 xinj in inj vinj_hi vinj_lo ibinj vdd vddd vss injection
 
 * WIRE LOADS
-xwires in csaout pzin gout out vrefpz vreff vgf hit nbias pbias vcas ibgain ibshaper ibdisc ibblh ibinj vss wire_loads
+xwires in pzin gout out vrefpz vreff vgf hit nbias pbias vcas ibgain ibshaper ibdisc ibblh ibinj vss wire_loads
 
 .ends channel
 
 * ESTIMATED WIRE LOADS
-* The CSA and pole-zero nets are short (one drawn cell). The long runs are the shaper
-* and reference nets across the channel, and the bias lines. The stability bench
-* instantiates the same loads around its opened loops.
-.subckt wire_loads in csaout pzin gout out vrefpz vreff vgf hit nbias pbias vcas ibgain ibshaper ibdisc ibblh ibinj vss
+* Only the routes outside the drawn front end are estimated here, since its own wiring
+* comes with its extracted netlist. The long runs are the shaper and reference nets
+* across the channel, and the bias lines. The stability bench instantiates the same
+* loads around its opened loops.
+.subckt wire_loads in pzin gout out vrefpz vreff vgf hit nbias pbias vcas ibgain ibshaper ibdisc ibblh ibinj vss
 xwin in vss cparasitic c=30f
-xwcsa csaout vss cparasitic c=40f
 xwpz pzin vss cparasitic c=20f
 xwgout gout vss cparasitic c=50f
 xwout out vss cparasitic c=60f
