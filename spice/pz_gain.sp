@@ -48,8 +48,10 @@ xcpz19 pzin csaout cap_cmim w=12.1u l=12.1u
 xcpz20 pzin csaout cap_cmim w=12.1u l=12.1u
 
 * FEEDBACK, RD || C2
-* C2 alone sets the channel gain, so its size is the centring knob (0.758 pF at tt).
-xc2 pzin gfb cap_cmim w=22.42u l=22.42u
+* C2 alone carries the MIM spread of the gain, so its size is the centring knob: 0.750 pF
+* leaves equal room at slow and fast with the extracted front end. A 1% smaller C2 raises
+* the gain by only 0.33%, because the shorter Rd C2 time constant lowers the shaped peak.
+xc2 pzin gfb cap_cmim w=22.30u l=22.30u
 * Rd = 1.22 MOhm in twelve segments, so the line capacitance of the poly is simulated
 xrd1  pzin rd1  vss rppd w=0.5u l=197.5u b=0
 xrd2  rd1  rd2  vss rppd w=0.5u l=197.5u b=0
