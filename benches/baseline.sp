@@ -22,20 +22,22 @@ cload out 0 1p
 
 .control
 * A failed Newton solution falls back to a 50 ms transient with all sources on, which
-* settles the millisecond filters and the holder (the start-up limit is 50 ms).
+* settles the millisecond filters and the holder (the start-up limit is 50 ms). Skipping
+* Newton or its stepping was tried and made things worse, because the transient's first
+* point is itself a cold DC solution, which failed at several corners and samples.
 optran 1 1 1 10u 50m 0
 echo "galdre: long transient operating point"
 set wr_vecnames
 set wr_singlescale
 save v(out) v(xchannel.gout) v(xchannel.pzin) v(xchannel.csaout) v(in)
-tran 10n 20u
+tran 20n 20u
 * holder current into pzin at the end of the run
 let iblh = (@n.xchannel.xblh.xmp6.nsg13_hv_pmos[ids] - @n.xchannel.xblh.xmn5.nsg13_hv_nmos[ids])*1e9
 echo "blh_current_0pa_na = $&iblh"
 wrdata baseline_0.txt v(out) v(xchannel.gout) v(xchannel.pzin) v(xchannel.csaout) v(in)
 alter ileakage dc = 2e-11
 alter @isignal[pulse] = [ 0 0 10u 1n 1n 9n 1 ]
-tran 10n 20u
+tran 20n 20u
 let iblh = (@n.xchannel.xblh.xmp6.nsg13_hv_pmos[ids] - @n.xchannel.xblh.xmn5.nsg13_hv_nmos[ids])*1e9
 echo "blh_current_20pa_na = $&iblh"
 wrdata baseline_2e-11.txt v(out) v(xchannel.gout) v(xchannel.pzin) v(xchannel.csaout) v(in)

@@ -12,7 +12,7 @@ rstrobe inj0 inj 50
 * baseline. A pulse from that baseline fires at the same distance above vth, so the
 * threshold charge for a set vth is (vth - trip level)/gain. One transient keeps the
 * deck to a single operating point.
-vth0 vth0 0 pwl(0 0.85 20u 0.85 220u 0.75)
+vth0 vth0 0 pwl(0 0.85 20u 0.85 70u 0.75)
 rth vth0 vth 50
 
 * 10 fC at 5 us for the gain of this sample
@@ -25,13 +25,15 @@ cload out 0 1p
 
 .control
 * A failed Newton solution falls back to a 50 ms transient with all sources on, which
-* settles the millisecond filters and the holder (the start-up limit is 50 ms).
+* settles the millisecond filters and the holder (the start-up limit is 50 ms). Skipping
+* Newton or its stepping was tried and made things worse, because the transient's first
+* point is itself a cold DC solution, which failed at several corners and samples.
 optran 1 1 1 10u 50m 0
 echo "galdre: long transient operating point"
 set wr_vecnames
 set wr_singlescale
 save v(out) v(hit) v(vth) v(vddd)
-tran 20n 220u
+tran 20n 70u 0 50n
 wrdata dispersion.txt v(out) v(hit) v(vth) v(vddd)
 .endc
 .end

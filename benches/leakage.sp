@@ -22,14 +22,16 @@ cload out 0 1p
 
 .control
 * A failed Newton solution falls back to a 50 ms transient with all sources on, which
-* settles the millisecond filters and the holder (the start-up limit is 50 ms).
+* settles the millisecond filters and the holder (the start-up limit is 50 ms). Skipping
+* Newton or its stepping was tried and made things worse, because the transient's first
+* point is itself a cold DC solution, which failed at several corners and samples.
 optran 1 1 1 10u 50m 0
 echo "galdre: long transient operating point"
 set wr_vecnames
 set wr_singlescale
 save v(out)
 * the holder's undershoot lasts milliseconds, so the tail is stepped coarsely
-tran 5n 100u 0 100n
+tran 20n 100u 0 100n
 wrdata leakage.txt v(out)
 .endc
 .end

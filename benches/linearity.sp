@@ -23,7 +23,9 @@ cload out 0 1p
 
 .control
 * A failed Newton solution falls back to a 50 ms transient with all sources on, which
-* settles the millisecond filters and the holder (the start-up limit is 50 ms).
+* settles the millisecond filters and the holder (the start-up limit is 50 ms). Skipping
+* Newton or its stepping was tried and made things worse, because the transient's first
+* point is itself a cold DC solution, which failed at several corners and samples.
 optran 1 1 1 10u 50m 0
 echo "galdre: long transient operating point"
 set wr_vecnames
@@ -33,7 +35,7 @@ save v(out) v(xchannel.csaout) v(in)
 foreach charge 0.25 0.5 1 2 4 7 10 14 20 28
   let amp = $charge*1e-7
   alter @isignal[pulse] = [ 0 $&amp 5u 1n 1n 9n 1 ]
-  tran 5n 12u
+  tran 20n 12u
   wrdata linearity_$charge v(out) v(xchannel.csaout) v(in)
 end
 .endc

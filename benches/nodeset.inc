@@ -6,3 +6,8 @@
 .nodeset v(xchannel.nbias)=1.3 v(xchannel.pbias)={vdd-0.8} v(xchannel.vcas)=2.1 v(xchannel.vreff)={vdd-0.7}
 .nodeset v(xchannel.xshaper.vr)={0.8+0.88*(vdd-1.5)} v(xchannel.xinj.plate)=1.4
 .nodeset v(xchannel.xblh.vint)=0.8
+* The reference diode and the PMOS diode it feeds, near their levels at slow (0.964 V and
+* vdd - 1.115 V): without them one mismatch sample of testmode at slow failed Newton, gmin
+* and source stepping and the transient's first point ("trouble with node iref"). Seeds of
+* 0.85 V and vdd - 1.0 V converged that deck but lost the linearity deck at slow.
+.nodeset v(iref)=0.95 v(xchannel.xbias.pdiode)={vdd-1.1}

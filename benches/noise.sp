@@ -29,7 +29,9 @@ cload out 0 1p
 
 .control
 * A failed Newton solution falls back to a 50 ms transient with all sources on, which
-* settles the millisecond filters and the holder (the start-up limit is 50 ms).
+* settles the millisecond filters and the holder (the start-up limit is 50 ms). Skipping
+* Newton or its stepping was tried and made things worse, because the transient's first
+* point is itself a cold DC solution, which failed at several corners and samples.
 optran 1 1 1 10u 50m 0
 echo "galdre: long transient operating point"
 set wr_vecnames
@@ -42,7 +44,7 @@ noise v(out) isignal dec 20 10 100meg 1000
 setplot noise4
 print all > noise_contrib.txt
 save v(out)
-tran 5n 15u
+tran 20n 15u
 wrdata noise_pulse.txt v(out)
 .endc
 .end

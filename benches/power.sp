@@ -18,11 +18,13 @@ cload out 0 1p
 
 .control
 * A failed Newton solution falls back to a 50 ms transient with all sources on, which
-* settles the millisecond filters and the holder (the start-up limit is 50 ms).
+* settles the millisecond filters and the holder (the start-up limit is 50 ms). Skipping
+* Newton or its stepping was tried and made things worse, because the transient's first
+* point is itself a cold DC solution, which failed at several corners and samples.
 optran 1 1 1 10u 50m 0
 echo "galdre: long transient operating point"
 save i(vsup) i(vsupd) v(vdd) v(vddd) v(iref)
-tran 10n 10u
+tran 50n 10u
 * the reference current is delivered at the iref pin voltage
 let supply_power = -i(vsup)*v(vdd) - i(vsupd)*v(vddd) + 5u*v(iref)
 meas tran idd avg i(vsup) from=5u to=10u

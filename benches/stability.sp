@@ -12,7 +12,8 @@ rstrobe inj0 inj 50
 
 * DETECTOR, REMOVED FOR THE TEST-MODE RUN
 cdet in 0 3p
-* starting point of the operating point, as in benches/nodeset.inc
+* starting point of the operating point, as in benches/nodeset.inc but for the reference
+* nodes, whose seeds lost the Newton, gmin and source solutions of this deck at tt
 .nodeset v(in)={vdd-0.7} v(csaout)={vdd-0.7}
 .nodeset v(nbias)=1.3 v(pbias)={vdd-0.8} v(vcas)=2.1 v(vreff)={vdd-0.7}
 .nodeset v(xshaper.vr)={0.8+0.88*(vdd-1.5)} v(xinj.plate)=1.4
@@ -29,7 +30,7 @@ xdisc out vth hit ibdisc vdd vddd 0 discriminator
 xinj in inj vinj_hi vinj_lo ibinj vdd vddd 0 injection
 cload out 0 1p
 
-xwires in csaout pzin gout out vrefpz vreff vgf hit nbias pbias vcas ibgain ibshaper ibdisc ibblh ibinj 0 wire_loads
+xwires in pzin gout out vrefpz vreff vgf hit nbias pbias vcas ibgain ibshaper ibdisc ibblh ibinj 0 wire_loads
 
 vpcsa csafb csaout dc 0 ac 0
 ipcsa 0 csaout dc 0 ac 0
@@ -43,7 +44,9 @@ ipbuf 0 xshaper.vrdiv dc 0 ac 0
 
 .control
 * A failed Newton solution falls back to a 50 ms transient with all sources on, which
-* settles the millisecond filters and the holder (the start-up limit is 50 ms).
+* settles the millisecond filters and the holder (the start-up limit is 50 ms). Skipping
+* Newton or its stepping was tried and made things worse, because the transient's first
+* point is itself a cold DC solution, which failed at several corners and samples.
 optran 1 1 1 10u 50m 0
 echo "galdre: long transient operating point"
 * loop gain T = (Tv Ti - 1)/(Tv + Ti + 2) from a voltage and a current injection
@@ -65,6 +68,10 @@ let tdb = db(tcsa)
 let tph = 180/pi*cph(tcsa)
 meas ac csa_fu_det when tdb=0 fall=1
 meas ac csa_ph_det find tph when tdb=0 fall=1
+* About 80 dB when the probe really opens the loop; fb tied to csaout inside the drawn
+* cell would leave the probe shorted and this near 0 dB.
+meas ac csa_loop_gain_db find tdb at=1e3
+set csa_t1k = "$&csa_loop_gain_db"
 let pm = 180 + csa_ph_det - 360*floor((csa_ph_det + 180)/360)
 set pm_csa_det = "$&pm"
 alter ipcsa acmag = 0
@@ -165,6 +172,7 @@ let shaper_pm_deg = $pm_shp
 if $pm_buf < $pm_shp
   let shaper_pm_deg = $pm_buf
 end
+echo "csa_loop_gain_1khz_db = $csa_t1k"
 echo "csa_pm_detector_deg = $pm_csa_det"
 echo "csa_pm_testmode_deg = $pm_csa_tm"
 echo "csa_pm_deg = $&csa_pm_deg"

@@ -26,9 +26,11 @@ cload out 0 1p
 set wr_vecnames
 set wr_singlescale
 save v(out) v(vbl)
-* Loose step after the ramp: the holder and the reset settle over milliseconds. The run
-* stops at 30 ms, so a channel that has not settled by then gives no figure at all.
-tran 100n 30m 0 2u uic
+* Loose step after the ramp: the holder and the reset settle over milliseconds, and a
+* ceiling of 10 us gave the same settling time as 2 us within 1 us at tt, in a third of the
+* CPU time. The run stops at 30 ms, so a channel that has not settled by then gives no
+* figure at all.
+tran 1u 30m 0 10u uic
 wrdata startup.txt v(out) v(vbl)
 .endc
 .end
