@@ -3,8 +3,6 @@ csa loop-gain testbench
 .include spice/csa.sp
 .include spice/bias.sp
 
-* VGF FROM THE CSA_TB SWEEP
-.param vgf = {vdd > 3.5 ? 2.9222 : vdd < 3.1 ? 1.6815 : 2.3043}
 
 * GAIN STAGE LOAD
 .subckt cpz top bottom
@@ -37,14 +35,15 @@ vdd vdd 0 {vdd}
 * the supply current printed is the CSA's.
 vbsup vddbias 0 {vdd}
 iiref vddbias iref 5u
-vrefpz vrefpz 0 {vdd-0.65}
-xbias iref vrefpz vreff vgfb nbias pbias vcas ibgain ibshaper ibdisc ibblh ibinj vddbias 0 bias
+* The bias block sets vgf from the CSA input level, which the front end's replica gives
+* in the channel; here a bench source copies the input node.
+evrefpz vrefpz 0 in 0 1
+xbias iref vrefpz vreff vgf nbias pbias vcas ibgain ibshaper ibdisc ibblh ibinj vddbias 0 bias
 rbgain ibgain 0 100k
 rbshp ibshaper 0 100k
 rbdisc ibdisc 0 100k
 rbblh ibblh 0 100k
 rbinj ibinj 0 100k
-vgf vgf 0 {vgf}
 
 * DETECTOR AND CHANNEL UNDER TEST
 cdet in 0 3p
@@ -99,8 +98,8 @@ meas ac ugf_det when lgddb=0 fall=last
 meas ac ph_det find lgdph when lgddb=0 fall=last
 meas ac ugf_test when lgtdb=0 fall=last
 meas ac ph_test find lgtph when lgtdb=0 fall=last
-let pmd = 180 + ph_det
-let pmt = 180 + ph_test
+let pmd = 180 + ph_det - 360*floor((ph_det + 180)/360)
+let pmt = 180 + ph_test - 360*floor((ph_test + 180)/360)
 let ugfd = ugf_det/1e6
 let ugft = ugf_test/1e6
 echo "aol_db = $&aol_db"
