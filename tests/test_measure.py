@@ -253,3 +253,32 @@ def test_noise_table_converts_to_electrons(tmp_path):
                                             "xchannel.xfe.xcsa.xcf"]
     assert ranked[0][1] == pytest.approx(4e-4 / volts_per_electron, rel=1e-3)
     assert "| xfe.xcsa.xm1 |" in noise_table.markdown(tmp_path, 2)
+
+
+def test_noise_table_groups_the_fingers_of_an_extracted_cell(tmp_path):
+    from galdre import noise_table
+
+    schematic = tmp_path / "spice"
+    schematic.mkdir()
+    (schematic / "front_end.sp").write_text(
+        ".subckt front_end in csaout vdd vss\nxcsa in csaout vdd vss csa\n.ends front_end\n")
+    (schematic / "csa.sp").write_text(
+        ".subckt csa in out vdd vss\n"
+        "xm1 fold in vdd vdd sg13_hv_pmos w=20u l=0.5u ng=2  ; input pair\n"
+        "xr1 fold mid vss rppd w=0.5u l=10u\nxr2 mid out vss rppd w=0.5u l=10u\n.ends csa\n")
+    (schematic / "pz_gain.sp").write_text("* empty\n")
+    # drain and source swap between the fingers, and the resistor's inner net is named by place
+    (tmp_path / "cells.spice").write_text(
+        ".subckt front_end in csaout vdd vss\n"
+        "X0 xcsa_fold in vdd vdd sg13_hv_pmos w=10u l=0.5u\n"
+        "X1 vdd in xcsa_fold vdd sg13_hv_pmos w=10u l=0.5u\n"
+        "X2 xcsa_fold net_3_4 vss rppd l=10u w=0.5u b=0\n"
+        "X3 net_3_4 csaout vss rppd l=10u w=0.5u b=0\n"
+        ".ends front_end\n")
+    devices = {"xchannel.xfe.x0": 3e-4, "xchannel.xfe.x1": 4e-4, "xchannel.xfe.x2": 1e-4,
+               "xchannel.xfe.x3": 1e-4, "rshot": 2e-4}
+    grouped = noise_table.group_extracted(devices, (tmp_path / "cells.spice").read_text(), root=tmp_path)
+    assert grouped["xchannel.xfe.xcsa.xm1"] == pytest.approx(5e-4)
+    assert grouped["xchannel.xfe.xcsa.xr1-2"] == pytest.approx(2 ** 0.5 * 1e-4)
+    assert grouped["rshot"] == 2e-4
+    assert len(grouped) == 3
