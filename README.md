@@ -14,29 +14,35 @@ Galdre is one readout channel for a CdTe pixel spectrometer on IHP SG13G2. It tu
 
 ## Results
 
-The figures below are from one `signoff run signoff/galdre.toml` on the schematic netlists, with wire loads estimated. Slow is ss, 3.0 V, -40 C with resistors and capacitors wcs; fast is ff, 3.6 V, 85 C with bcs. Rows with leakage are the worse of 0 and 20 pA; the noise rows are at 85 C.
+The figures below are from one whole `signoff run signoff/galdre.toml` with the drawn front end extracted from its layout and the other blocks from their schematics (the extracted run of the design notes). Slow is ss, 3.0 V, -40 C with resistors and capacitors wcs; fast is ff, 3.6 V, 85 C with bcs. Rows with leakage are the worse of 0 and 20 pA; the noise rows are at 85 C; rows with mismatch give the worst of their samples.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | Tester steps of 10, 1 and 10 fC, hits with vth near 4 fC | exactly 2 | 2 | 2 | 2 | met |
-| Charge gain with 3 pF (mV/fC) | 45 to 55 | 49.59 | 45.29 | 54.72 | met |
-| Peaking time (us) | 1.6 to 2.4 | 1.975 | 2.341 | 1.641 | met |
-| INL from 0.25 to 28 fC, 20 pA (% of full scale) | 1 | 0.0012 | 0.013 | 0.021 | met |
-| ENC with 3 pF and 20 pA at 85 C (e rms) | 150 | 148.4 | 145.7 | 154.1 | missed at fast |
-| ENC, stretch (e rms) | 100 | 148.4 | 145.7 | 154.1 | missed (stretch) |
-| Undershoot after 28 fC (% of peak) | 1 | 0.036 | 0.030 | 0.010 | met |
-| Baseline shift, 0 to 20 pA (% of 28 fC peak) | 1 | 0.0016 | 0.0072 | 0.0008 | met |
-| Test-mode gain error, worst of 8 mismatch samples (%) | 3 | 0.62 | 0.39 | 0.87 | met |
+| Charge gain with 3 pF (mV/fC) | 45 to 55 | 49.54 | 45.24 | 54.72 | met |
+| Peaking time (us) | 1.6 to 2.4 | 1.963 | 2.332 | 1.630 | met |
+| INL from 0.25 to 28 fC, 20 pA (% of full scale) | 1 | 0.038 | 0.012 | 0.015 | met |
+| ENC with 3 pF and 20 pA at 85 C (e rms) | 150 | 91.0 | 93.7 | 89.4 | met |
+| ENC, stretch (e rms) | 100 | 91.0 | 93.7 | 89.4 | met |
+| Undershoot after 28 fC (% of peak) | 1 | 0.014 | 0.010 | 0.007 | met |
+| Baseline shift, 0 to 20 pA (% of 28 fC peak) | 1 | 0.002 | 0.059 | 0.003 | met |
+| Test-mode gain error, worst of 8 mismatch samples (%) | 3 | 0.77 | 0.58 | 0.97 | met |
 | Power, idle at 3.3 V (mW) | 2.0 | 1.86 | | | met |
-| Threshold dispersion, 16 mismatch samples (fC sigma, stretch) | 0.1 | 0.045 | | | met |
-| Phase margin, CSA, worse of detector and test mode (deg) | 45 | 106 | 108 | 130 | met |
-| Phase margin, gain stage (deg) | 45 | 104 | 105 | 102 | met |
-| Phase margin, worst shaper loop (deg) | 45 | 66 | 78 | 55 | met |
-| Phase margin, baseline holder (deg) | 45 | 90 | 90 | 90 | met |
-| Start-up to baseline within 1% (ms) | 50 | 10.1 | 11.9 | 8.1 | met |
+| Threshold dispersion, 16 mismatch samples (fC sigma, stretch) | 0.1 | 0.104 | | | missed (stretch) |
+| Phase margin, CSA, worse of detector and test mode (deg) | 45 | 84.4 | 82.9 | 85.9 | met |
+| Phase margin, gain stage (deg) | 45 | 98.6 | 98.7 | 98.2 | met |
+| Phase margin, worst shaper loop (deg) | 45 | 66.5 | 77.7 | 55.2 | met |
+| Phase margin, baseline holder (deg) | 45 | 89.5 | 89.3 | 89.8 | met |
+| Start-up to baseline within 1% (ms) | 50 | 10.3 | 11.4 | 8.0 | met |
 | Model against transistors, sequencer bench, flow | | | | | not built |
 
-Rows not met yet, and the parts of the specification not built yet (the drawn front end, the Verilog-A model, the sequencer and its flow, the planted faults), are listed in `signoff/pending` with their reasons.
+`signoff run signoff/front_end.toml` checks the drawn front end alone: DRC, LVS and extraction pass, the cell is 28899 um2 (201.5 x 143.4 um), and its charge gain from `in` with 3 pF to the gain-stage output is 23.62, 21.91 and 25.57 mV/fC at tt, slow and fast against 21.1 to 25.8, the channel's window over the shaper's gain at tt. Both planted faults are caught: a shaper R2 with one segment left out (gain at slow 44.49 mV/fC) and the layout's Mf source moved onto the CSA output (LVS).
+
+![The drawn front end](doc/front_end_layout.png)
+
+The picture is made by `make layout-png` (layout/front_end_png.py) from the GDS that `make layout` writes with layout/front_end.py. The twelve Rd segments run along the top. Below them are the Cf and Cpz array with its dummy ring, and C2 and the gain stage's compensation capacitor at its right. Under the array sit the row of Mf and the twenty Mpz units with their dummies, then M1's fingers with the vrefpz replica interleaved, and the CSA load. The gain stage and the folding sinks are at the right.
+
+At the crossings of the ranges (`make crossings`, doc/crossings.md) the channel misses the gain window at both crossings of passives against transistors and the peaking-time window at the slow one (1.583 us); the design notes (R13) show that the kit's passives alone fill those windows. The rows not met, and the parts of the specification not built yet (the Verilog-A model, the sequencer and its flow, the datasheet, two planted faults), are listed in `signoff/pending` with their reasons.
 
 ## Ports
 
@@ -64,16 +70,17 @@ make function      # main job: the function bench at typical
 make test          # the tests of the Python measurements
 ```
 
-Both targets first make a Python environment in `build/venv` with numpy, scipy and pytest. `make bench BENCH=channel CORNER=slow` runs one bench at one corner, and `make signoff` runs the whole sign-off. `.ci/run` is what CI runs.
+Both targets first make a Python environment in `build/venv` with numpy, scipy and pytest. `make bench BENCH=channel CORNER=slow` runs one bench at one corner, `make layout` draws the front end into `build/layout/front_end.gds` with the kit's PCells (through `$PYTHON_EXE`, which has the klayout module), and `make signoff` runs the whole sign-off of the channel with that layout extracted. `make crossings`, outside CI, runs every block and channel bench once at the crossings of the ranges and writes doc/crossings.md. `.ci/run` is what CI runs: the tests, the layout and both sign-off configurations, then it prints `signoff/pending`.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| `spice/` | One subcircuit a block (`csa`, `pz_gain`, `shaper`, `blh`, `discriminator`, `injection`, `bias`) and the top level `channel` |
+| `spice/` | One subcircuit a block (`csa`, `pz_gain`, `shaper`, `blh`, `discriminator`, `injection`, `bias`), the drawn cell `front_end` that holds `csa` and `pz_gain`, and the top level `channel` |
+| `layout/` | The KLayout script that draws `front_end` from the kit's PCells, and the one that pictures it |
 | `spice/tb/` | Block testbenches |
-| `benches/` | The channel benches of the sign-off, plain ngspice decks |
+| `benches/` | The channel benches of the sign-off, plain ngspice decks, the front end's own bench, and the crossings configuration |
 | `galdre/` | Waveform measurements and the post-processing of the benches |
-| `tests/` | Tests of the measurements; hand-written inputs in `tests/cases/` |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design notes and the design review table |
+| `tests/` | Tests of the measurements; hand-written inputs in `tests/cases/`; the planted faults in `tests/faults/` |
+| `signoff/` | The sign-off configurations of the channel and of the drawn front end, the locked limits and the pending list |
+| `doc/` | Design notes, the design review table, the crossings table (generated by `make crossings`) and the picture of the layout |

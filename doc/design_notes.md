@@ -1,18 +1,19 @@
 # Design notes
 
-These notes keep the failures met while building the first transistor-level channel, each with its cause and fix, and the figures that the review items ask for. Every figure names the run that made it. "sim" is `signoff sim signoff/galdre.toml BENCH --corner C` on the schematic netlists. "run" is the whole `signoff run signoff/galdre.toml`.
+These notes keep the failures met while building the transistor-level channel and its drawn front end, each with its cause and fix, and the figures that the review items ask for. Every figure names the run that made it. "sim" is `signoff sim signoff/galdre.toml BENCH --corner C`. "Schematic run" is the whole `signoff run signoff/galdre.toml` with the front end still schematic (no layout key), and "extracted run" the same with `front_end` drawn, so that every bench simulates its extracted netlist. Figures from before the front end was drawn say "first cut".
 
 ## Channel as built
 
 | Block | Design |
 |---|---|
-| csa | Folded cascode, PMOS input 800u/0.5u in 80 fingers at 300 uA, seven 50 uA NMOS sinks, one 600u/4u PMOS load at 50 uA, mirror gates filtered by 44 MOhm and 30 pF. Cf and Mf hang from `fb`, which the channel ties to the output. |
-| pz_gain | 20 Mf units (Mpz) and 20 Cf units (Cpz), Rd of 1.22 MOhm in 12 rppd segments with C2 of 0.758 pF, two-stage Miller OTA with a 40u/4u NMOS pair at 20 uA, vref_pz replica of four M1 fingers |
-| shaper | Multiple-feedback biquad with Q = 0.5 (R2/R1 = 22/3), reference divider of the same rppd unit in 3:22, buffered and filtered |
-| blh | Symmetric OTA (2 nA tail, 6:1 division) integrating on 20 pF, 10 nA output pair into pzin |
+| front_end | The drawn cell that holds `csa` and `pz_gain`, with `fb` and `gfb` as its own ports so that the stability bench can open both loops |
+| csa | Folded cascode, PMOS input 800u/0.5u in 80 fingers at 300 uA, seven 50 uA NMOS sinks at L = 8 um, one 600u/4u PMOS load at 50 uA. Its three gate lines come filtered from `bias`. Cf and Mf hang from `fb`, which the channel ties to the output, and Mf's well is on the output. |
+| pz_gain | 20 Mf units (Mpz) and 20 Cf units (Cpz), Rd of 1.22 MOhm in 12 rppd segments with C2 of 0.750 pF, two-stage Miller OTA with a 40u/4u NMOS pair at 20 uA whose reference input takes the filtered `vreff`, vref_pz replica of four M1 fingers |
+| shaper | Multiple-feedback biquad with Q = 0.5 (R2/R1 = 22/3), reference divider of the same rppd unit in 3:22, buffered and filtered by 10 MOhm and 60 pF |
+| blh | Symmetric OTA (2 nA tail, 6:1 division) integrating on 6.5 pF, output pair and mirrors of 80 um and 200 um length in strong inversion, 10 nA into pzin |
 | discriminator | NMOS pair in weak inversion with a 1.12 cross-coupled load for hysteresis, inverter level shifter to vddd |
 | injection | 50 fF Cinj, 1.2 to 3.3 V level shifter, minimum transmission gate, 3 pF on the plate, 50 nA current-starved return |
-| bias | PMOS mirrors from iref, PTAT cell with start-up, and the replica that makes vgf |
+| bias | PMOS mirrors from iref, PTAT cell with start-up, the replica that makes vgf, the CSA's gate diodes, and the 40 MOhm filters of the CSA gate lines and of `vreff` (10 MOhm) with MOS capacitors |
 
 The channel draws 562 uA from vdd at tt, 1.86 mW with the reference current (run, tt). The pole-zero identity holds in the channel. With 20 pA of leakage the baseline holder's current into pzin moves by -0.38 nA, close to A times the leakage (sim baseline, tt).
 
@@ -30,13 +31,31 @@ The channel draws 562 uA from vdd at tt, 1.86 mW with the reference current (run
 - **Dispersion bench gave a dead sample.** The first bench ramped vbl to move the baseline through the threshold. The shaper reference sits behind a 0.6 ms filter, so the output could not follow, and the second operating point of the deck failed and left one sample at 0.05 V. The bench now ramps vth through the held baseline in the same transient as the gain pulse, with one operating point.
 - **Bench mechanics.** ngspice does not expand `{param}` inside `alter` vectors, and every new analysis solves a new operating point. The test-mode bench is therefore one transient, with a bench switch that disconnects the detector between the detector pulse and the strobe. Measurement vectors vanish with the next analysis, so each loop margin is turned into a shell variable at once. `cph` can start a branch higher, so margins are wrapped to one turn. ngspice can write a breakpoint time twice, so the measurements keep the later sample of a repeated time.
 
+Failures met while closing the corners and drawing the front end:
+
+- **ENC of 154.1 e at fast, mostly bias noise.** The per-device noise summary of the first cut (sim noise, fast, tables under R8) put M1 at 16% of the output noise power and the CSA's cascode-gate line with the mirror chain behind it at about 45%. The cascode gate was the only CSA gate without a filter. Its noise moved the fold node, which reaches the input through M1's gate-drain capacitance. The CSA's three gate lines now come from diodes in `bias` through 40 MOhm filters, and the rest of the repair is under R8.
+- **Sinks at L = 16 um starved the cascode bias.** Lengthening the folding sinks further cut their noise, but the operating-point table of sim channel at tt showed nbias at 1.52 V and the cascode gate at 2.68 V, because the cascode diode copied the sink's Vgs. At slow that leaves the PMOS that feeds the cascode diodes near triode. The sinks went back to L = 8 um, and the cascode diode stays at L = 4 um so that the fold node sits about 0.4 V above the sinks' Vdsat (1.107 V against 0.463 V at slow, operating-point table of sim channel at slow).
+- **Holder loop three times slower after lengthening its output stage.** The long output pair has a third of the transconductance, so the loop's unity gain fell from 44 Hz to 14.3 Hz (sim stability, tt). The integrator went from 20 pF to 6.5 pF, which gives 43.5 Hz.
+- **One dispersion sample held its baseline at 0.838 V.** Its DC solution had failed, and the 20 ms transient fallback left the holder slewing: it drives its integrator with a sixth of a 2 nA tail, 51 mV/ms on 6.5 pF, and the strong-inversion output pair needs about 0.4 V of swing. The fallback transient is now 50 ms, the start-up limit. With the faster filters below, all 16 samples found a DC solution and hold their baselines within 5 mV of vbl (sim dispersion, tt).
+- **Start-up of 19 ms at tt and over 20 ms at slow.** The saved waveforms of sim startup at slow showed the output clipped for 3.5 ms while vreff charged through its first 40 MOhm filter (about 1.7 ms at slow with rhigh at wcs and cold), and the holder wound up meanwhile and undershot by 85 mV. At a fixed noise the filter's resistor noise scales as the square root of R over the time constant, so vreff now uses 10 MOhm with 60 pF, which keeps the noise and settles in 0.6 ms. The shaper's reference filter went the same way, to 10 MOhm and 60 pF. Start-up is now 11.3 ms at slow (sim startup, slow). The bench stops at 30 ms, because 50 ms took 18 CPU minutes at slow; a channel that has not settled by then gives no figure.
+- **DC operating points after the changes.** More runs lost their Newton solution. The attempts, each on decks that had failed, were: the sparse solver instead of KLU (converged some decks and not others); rshunt of 1e13 and 1e14 (converged some, and 1e13 would put 0.22 pA on the CSA input); a fallback that skips gmin and source stepping (`optran 1 0 0`) or all three steps (`optran 0 0 0`), at 10 us and 200 us steps and with supply ramps. All of those failed on some deck at the transient's first point, which is itself a cold DC solution ("timestep too small, trouble with node iref"). The benches are back on KLU with Newton, gmin stepping, source stepping and then the transient (`optran 1 1 1 10u 50m 0`), which converged every deck that had failed. After failed source stepping that transient can end about 0.7 mV from the settled baseline at slow, which no row is sensitive to.
+- **Cf coupled to csaout in the first layout.** At a unit pitch of 13.6 um, Cf's bottom plate (`in`) coupled 12.7 fF to csaout and the extracted front-end gain was 22.53 mV/fC against 23.18 on the schematic. A pitch of 14.6 um leaves 4.3 fF.
+- **Dummies with their gate on vgf failed LVS.** signoff drops a dummy MOS only when its gate, source and drain share one net, so the dummies of the Mf and Mpz row have all three on csaout.
+- **Extracted transients converge slowly at fast.** The extracted netlist lists every finger as its own device and keeps the poly body of each Rd segment as a floating net. At fast the front-end bench needed 11 Newton iterations a time point against 2 on the schematic, and 7 with the floating nets removed, with the same gain within 0.01%. The cause of the rest was not found, and the runs are only slower.
+- **The extracted runs were slow, and the last landing's CI timed out.** Every finger of the drawn cell is its own device in the extracted netlist, which costs about three times the schematic's CPU a time point. The step ceilings of the benches were raised where the figures did not move (CI time, below).
+- **Operating points after C2 was resized.** One mismatch sample of `testmode` at slow that had converged by the transient fallback failed Newton, gmin and source stepping and the transient's first point ("trouble with node iref"). Seeds on iref and the PMOS diode that it feeds, at 0.85 V and vdd - 1.0 V, converged it at the first Newton solution but lost every operating point of `linearity` at slow (ten fallbacks, 16 CPU minutes for one run); seeds near the slow levels, 0.95 V and vdd - 1.1 V, converged both (copies of both runs, operating point only). The same seeds lost every operating point of `stability` at tt on the schematic, so that deck keeps the older seeds. Four runs of the extracted run still needed the transient fallback, all at slow: channel and leakage with 0 pA, baseline, and one testmode sample; the sign-off's notes name those benches. The baseline shift at slow reads 0.059% after it, against 0.002% at tt, which is the fallback's residue of under 1 mV noted above.
+- **Block testbenches lost their figures under KLU.** With the channel's solver options (KLU, abstol 1e-13, rshunt) in the block configurations, ngspice refused `.noise` ("not (yet) supported with 'option KLU'") in csa_noise_tb and shaper_tb, and discriminator_tb stopped at its first edge ("timestep too small", trouble with its drive source) at every corner (make crossings). The block configurations are back on the default solver with gear and reltol 1e-4; the CSA noise bench's solver comment says why.
+- **Threshold dispersion larger with the drawn cell.** The stretch row reads 0.1035 fC with the extracted front end against 0.065 fC on the schematic, with the same 16 samples' seed (extracted run, and sim dispersion, tt, `--schematic`). A second seed gave 0.0735 extracted and 0.0486 schematic (`--seed 2`), so the extracted draws run about 1.5 times the schematic's. The trip level is the held baseline plus the discriminator's offset, and neither block is in the drawn cell; the cause was not found, and the row stays on the pending list as a stretch row.
+- **CSA testbenches set vgf from a table of supplies.** At ff, 85 C and 3.0 V the table picked the cold value, the reset transistor conducted microamperes, and csa_noise_tb read 651 e (make crossings). The CSA testbenches now take vgf from the bias block, fed with the CSA input level. csa_ac_tb also printed phase margins of 446 degrees, because its formula did not wrap the phase, which it now does.
+- **Bench mechanics.** Two `signoff sim` runs of one bench at two corners at once share a run folder, and the second empties the first.
+
 Failures met inside the blocks:
 
 - CSA. The 25:1 and 10:1 mirrors multiplied the diode noise up to 165 e, so both mirror gates are RC-filtered. The first 180u/3u load left 0.30 V of room at fast, so it was widened to 600u/4u. An open-loop copy for the loop gain sat 24 mV off because `alter` keeps six digits, so a servo now holds it.
 - Shaper. The first amplifier (1.5 MHz) gave a 1.08 V peak at 2.46 us, so its bandwidth was raised to about 10 MHz. Buffer and divider noise reached the output with a gain of 8.3 (305 uV), so the reference is filtered after the buffer (20 MOhm, 30 pF). Raising the bandwidth cut the margins to 42 and 35 deg, so the nulling resistors and buffer compensation were raised.
 - Discriminator. Long loads made the latch slow (218 to 243 ns), so smaller loads fixed the delay. A 4 uA tail collapsed the hysteresis and raised the input capacitance to 111 fF, so the tail is back at 2 uA with a cross-to-diode ratio of 1.12.
 
-## Review items
+## Review items of the plan, on the first cut
 
 **R1, gain against the MIM spread.** Before centring, one `signoff sim` each of `channel` gave 48.16 mV/fC at tt, 43.99 at slow and 53.08 at fast, so with C2 moving by +10% at wcs and -10% at bcs the other factors are k_slow = 1.005 and k_fast = 0.992. The typical gain that leaves equal room at both ends is sqrt(45 x 55 / (0.9134 x 1.1032)) = 49.6 mV/fC, so C2 was taken from 0.801 to 0.758 pF. Rd was lengthened in step to keep the CR time constant, because a shorter CR time constant also lowers the peak. The run now gives 49.59 at tt, 45.29 at slow and 54.72 at fast, 0.7% and 0.5% inside the limits. That is the whole room the MIM spread leaves, so the next step, if a corner moves, is the one the review names: part of C2 in a device with a smaller corner spread.
 
@@ -48,7 +67,7 @@ Failures met inside the blocks:
 
 **R5, return edge.** `function` fires 10, 1 and 10 fC back to back and counts exactly two hits at every corner (run). Each return edge gives a negative excursion of about -165 mV for 12 us per 10 fC and a turn-off pulse under 0.12 fC (sim function, tt).
 
-**R6, CPU time.** Each bench's CPU time at tt, from one `signoff sim` each with no mismatch samples, is below. At slow and for some mismatch samples the 20 ms transient operating point adds about a minute to a run. The whole `signoff run` took 10 min 8 s on 8 cores (57 min of CPU). `.ci/run` on a clean clone with an empty HOME, with its package installs, the tests and the whole sign-off, took 10 min 2 s on 8 cores (53 min of CPU), inside the 30 minutes that CI aims at.
+**R6, CPU time.** On the first cut, each bench's CPU time at tt, from one `signoff sim` each with no mismatch samples, is below. At slow and for some mismatch samples the 20 ms transient operating point adds about a minute to a run. The whole `signoff run` took 10 min 8 s on 8 cores (57 min of CPU). `.ci/run` on a clean clone with an empty HOME, with its package installs, the tests and the whole sign-off, took 10 min 2 s on 8 cores (53 min of CPU), inside the 30 minutes that CI aims at.
 
 | Bench | CPU at tt (s) | Runs in the whole sign-off |
 |---|---|---|
@@ -66,9 +85,69 @@ Failures met inside the blocks:
 
 **R7, capacitance of Rd.** With Rd in 12 rppd segments the channel gave 48.16 mV/fC and 2.003 us at tt, and with one rppd instance of the same length 47.36 mV/fC and 2.032 us (sim channel, tt, before the R1 centring). The line capacitance raises the gain by 1.7% and moves the peak 29 ns earlier, which the one-instance netlist hides.
 
-## Rows not met
+## Review of the first cut
 
-**ENC, 150 e with 3 pF and 20 pA at 85 C.** Best figures are 148.4 e at tt, 145.7 e at slow and 154.1 e at fast (run). At fast the split of the input-referred spectrum is series white 121 e, 1/f 70 e, parallel 26 e, the gain-stage region 55 e and the shaper 27 e (sim of the noise bench at fast, spectra at the CSA, gain-stage and channel outputs). The series white term scales as C_tot/sqrt(gm1 tau), and the fast corner's RC time constant is 19% shorter. Attempts:
+Each item below names the run that covers it. "Extracted run" figures are from the whole `signoff run signoff/galdre.toml` with the drawn front end and C2 at 0.750 pF.
+
+**R8, ENC set by bias noise.** The noise bench at fast and 85 C with ngspice's per-device summary (`python3 -m galdre.noise_table RUN_FOLDER`) gave, on the first cut's netlists (sim noise, fast, first cut):
+
+| Device | ENC (e rms) | Share of noise power |
+|---|---|---|
+| xcsa.xm1 | 61.6 | 16.1% |
+| xcsa.xmp3 | 49.6 | 10.4% |
+| xcsa.xmpd | 49.3 | 10.3% |
+| xcsa.xmbl | 38.0 | 6.1% |
+| xbias.xmnpd | 29.5 | 3.7% |
+| xbias.xmnref | 28.8 | 3.5% |
+| xcsa.xmcc | 28.1 | 3.3% |
+| xcsa.xmcs | 26.9 | 3.1% |
+| xcsa.xmb | 26.7 | 3.0% |
+| xbias.xmpcsa | 25.6 | 2.8% |
+| whole channel | 153.8 | 100% |
+
+M1 carried 16% of the output noise power. The CSA's cascode-gate line (xmp3, xmpd, xmbl, xmb, xmcc, xmcs inside the CSA, and xmnref, xmnpd, xmpcsa in the bias block) carried about 45%: the cascode gate was the only CSA gate without a filter, and its noise moved the fold node, which reaches the input through M1's gate-drain capacitance. The repairs, each in proportion to its share:
+
+- The CSA's three gate lines (nbias, pbias, vcas) now come from diodes in `bias` through 40 MOhm rhigh filters with 2 x 15 pF PMOS capacitors in accumulation each, so the cascode gate has its own filter.
+- The gain stage's reference input takes `vreff`, vrefpz through 10 MOhm and 60 pF, so the replica's and the gain stage's bias noise no longer enter at the pair.
+- The folding sinks run at L = 8 um, which lowers their gm at 50 uA each.
+- The holder's output pair and mirrors run in strong inversion (0.5u/80u and 0.5u/200u), which cuts their current noise into `pzin` at the same output current and leaves the tail as it was (the holder's share of the output noise power fell from about 9% to 2.7%, extracted run); the integrator went from 20 pF to 6.5 pF to keep the loop's unity gain (43.5 Hz at tt, sim stability, tt) and the start-up time.
+- The shaper's reference filter went from 20 MOhm and 30 pF to 10 MOhm and 60 pF, which keeps its noise and settles faster.
+
+After them, at fast and 85 C, on the schematic (sim noise, fast, `--schematic`, run folder build/runs/noise_fast_schematic, with C2 still at 0.758 pF):
+
+| Device | ENC (e rms) | Share of noise power |
+|---|---|---|
+| xfe.xcsa.xm1 | 61.7 | 40.1% |
+| xfe.xcsa.xml | 21.1 | 4.7% |
+| rshot | 16.4 | 2.8% |
+| xfe.xpz.xmin1 | 16.3 | 2.8% |
+| xfe.xcsa.xmf | 16.3 | 2.8% |
+| xfe.xpz.xmin2 | 15.7 | 2.6% |
+| xfe.xpz.xrd1 | 12.4 | 1.6% |
+| xfe.xpz.xrd2 | 12.4 | 1.6% |
+| xfe.xpz.xrd3 | 12.4 | 1.6% |
+| xfe.xpz.xrd4 | 12.4 | 1.6% |
+| whole channel | 97.4 | 100% |
+
+where each of the twelve Rd segments is its own row (together 42.9 e), and with the extracted front end (extracted run, noise at fast), where the fingers and segments of each device are summed under its schematic name:
+
+| Device | ENC (e rms) | Share of noise power |
+|---|---|---|
+| xfe.xcsa.xm1 | 51.0 | 32.6% |
+| xfe.xpz.xrd1-12 | 42.8 | 23.0% |
+| xfe.xcsa.xms1-7 | 23.2 | 6.8% |
+| xfe.xcsa.xml | 17.3 | 3.8% |
+| xfe.xpz.xmin1 | 16.7 | 3.5% |
+| xfe.xcsa.xmf | 16.4 | 3.4% |
+| rshot | 16.4 | 3.4% |
+| xfe.xpz.xmin2 | 16.0 | 3.2% |
+| xinj.xmst | 10.9 | 1.5% |
+| xfe.xpz.xmld2 | 10.5 | 1.4% |
+| whole channel | 89.2 | 100% |
+
+ENC is 91.0 e at tt, 93.7 e at slow and 89.4 e at fast (extracted run), so the stretch row of 100 e is met too, by 6.3 e at the worst corner. The extracted figure is 8% below the schematic's (89.4 against 97.6 e at fast), and the tables show why: M1 gives 61.7 e on the schematic and 51.0 e extracted. The schematic writes M1 as one device of 800u in 80 fingers (ng = 80), and the extracted netlist as 80 devices of 10u. In a one-transistor deck at ff and 85 C with the same bias, the kit's model gives 3.34e-11 A/rtHz of drain noise at 1 MHz for the 80-finger device and 2.43e-11 A/rtHz for 80 single fingers, while at 1 kHz the two agree within 0.1%. W = 800u with one finger gives 1.88e-10 and with two fingers 9.67e-11, so the excess is in the white part that falls with the finger count, which is the gate resistance's; why ng = 80 keeps 1.9 times the power of 80 separate fingers was not traced inside the model. Power at tt is 1.86 mW (extracted run).
+
+**ENC on the first cut.** The first cut gave 148.4 e at tt, 145.7 e at slow and 154.1 e at fast (schematic run of the first cut). At fast the split of the input-referred spectrum is series white 121 e, 1/f 70 e, parallel 26 e, the gain-stage region 55 e and the shaper 27 e (sim of the noise bench at fast, spectra at the CSA, gain-stage and channel outputs). The series white term scales as C_tot/sqrt(gm1 tau), and the fast corner's RC time constant is 19% shorter. Attempts:
 
 1. Injection return path. A 3 pF plate capacitor took the ENC at tt from 468 to 200 e (see above).
 2. CSA bias filters. The 2 x 15 pF capacitors on both mirror gates took it from 200 to 156 e at tt.
@@ -77,4 +156,67 @@ Failures met inside the blocks:
 5. Folding sink at L = 8 um instead of 4 um. 165 e at fast, so it was reverted.
 6. CSA load from 50 to 35 uA and half a sink more, so M1 ran at 340 uA. This gave 152.6 e at fast, 147.1 e at tt and 1.945 mW at tt. It was not kept, because it still misses at fast and leaves under 3% of the power limit.
 
-Meeting 150 e at fast takes about 15% more gm1, so about 100 uA more in M1. That does not fit the 2 mW limit with the other blocks as they are. The next attempt is to take current from the shaper output stage and the gain-stage replica, which carry more than their loads need.
+7. The R8 repair above: 97.6 e at fast on the schematic, and 93.7 e at the worst corner extracted.
+
+The split of the spectrum pointed at the input transistor's series noise, which more current could not buy within 2 mW. The per-device summary of R8 then showed that most of that "series" noise came from the bias lines, which attempt 7 (R8) filtered.
+
+**R9, gain window.** Gain in mV/fC at 0 and 20 pA, the worse of the two, C2 first at 0.758 pF and then at 0.750 pF:
+
+| C2 | Netlist | tt | slow | fast | Room at slow | Room at fast | Run |
+|---|---|---|---|---|---|---|---|
+| 0.758 pF | schematic | 49.37 | 45.154 | 54.561 | 0.34% | 0.80% | schematic run |
+| 0.758 pF | extracted | 49.37 | 45.084 | 54.527 | 0.19% | 0.87% | extracted run before centring |
+| 0.750 pF | schematic | 49.60 | 45.189 | 54.768 | 0.42% | 0.42% | sim channel `--schematic`, every corner |
+| 0.750 pF | extracted | 49.54 | 45.243 | 54.718 | 0.54% | 0.51% | extracted run |
+
+The drawn cell moved the gain by -0.16% at slow and -0.06% at fast; which of its wires carries most of that was not split. C2 was then centred on the extracted figures: a 1% smaller C2 raised the gain by only 0.33% (two copies of sim channel, tt, on the schematic netlists with C2 sides of 22.42 and 22.30 um), because the shorter Rd C2 time constant lowers the shaped peak, so the side went from 22.42 to 22.30 um (0.758 to 0.750 pF, in `pz_gain.sp` and in the layout script). The extracted room is now 0.51% (at fast) at the closer end, more than the schematic's at either size of C2 (0.34% and 0.42%). At the crossings of the ranges the MIM spread alone (1.1/0.9 = 1.222) equals the window (55/45), so no size of C2 holds every crossing (R13).
+
+**R10, pole-zero matching under mismatch.** `leakage` at fast with 20 pA and eight mismatch samples, by `signoff sim signoff/galdre.toml leakage --corner fast --samples 8 --at ileak=2e-11` (run folders build/runs/leakage_mc_extracted and, with `--schematic`, build/runs/leakage_mc_schematic):
+
+| Netlist | Worst undershoot | Largest tail 8 us after the peak | Nominal tail |
+|---|---|---|---|
+| extracted | 0.124% | 0.482% | 0.184% |
+| schematic | 0.128% | 0.353% | 0.177% |
+
+Both are percent of the 28 fC peak, against the 1% undershoot limit. The nominal tail is the shaper's own decay 8 us after the peak (about 0.2% for two real poles at the fast corner's time constant), so the pole-zero error of the worst sample is about 0.3% of the peak as a tail or 0.12% as an undershoot. With the extracted cell one sample of eight undershoots and the other seven leave a tail; on the schematic five samples dip below the baseline, by 0.128% at most.
+
+**R11, loops open-able after extraction.** Mf's body sits on the CSA output in `csa.sp`, like the Mpz bodies, so the matched row shares one NWell on csaout and `fb` stays its own net; LVS of `front_end` matches with `fb` and `gfb` as separate ports (signoff run signoff/front_end.toml). The stability bench instantiates the extracted `front_end` with `fb` and `gfb` broken by the probes, and `wire_loads` without the nets inside the cell. With the extracted cell the CSA loop gain at 1 kHz is 29.7 dB at tt (30.6 at slow, 28.6 at fast) and its unity-gain frequency 29 MHz with the detector (extracted run, stability), against 33.2 dB and 28.8 MHz on the schematic at tt (sim stability, tt, `--schematic`, run folder build/runs/stability_schematic). That LVS matches `fb` and `csaout` as two nets shows that the probe is not shorted inside the cell. The extracted loop gain at 1 kHz is about 3.5 dB lower than the schematic's, which was not traced; the CSA's phase margins stay above 82 degrees (extracted run).
+
+**R12, area.** Device areas by block, summed from the netlists (W L of every MOS, resistor and capacitor):
+
+| Block | cap_cmim (um2) | rppd and rhigh (um2) | MOS capacitors (um2) | Other MOS (um2) | Sum (um2) |
+|---|---|---|---|---|---|
+| csa | 146 | 0 | 0 | 3945 | 4091 |
+| pz_gain | 3691 | 1187 | 0 | 588 | 5466 |
+| bias | 0 | 25203 | 34000 | 1544 | 60747 |
+| shaper | 32290 | 5724 | 13600 | 984 | 52598 |
+| blh | 4330 | 0 | 0 | 1350 | 5680 |
+| discriminator | 0 | 0 | 0 | 217 | 217 |
+| injection | 2031 | 0 | 0 | 117 | 2148 |
+| channel | 42488 | 32114 | 47600 | 8745 | 130947 |
+
+The channel holds 0.131 mm2 of devices, against about 0.143 mm2 in the first cut: the filters use MOS capacitors in accumulation at three times the density of cap_cmim, and the holder's integrator went from 20 pF to 6.5 pF. The drawn front end is 201.5 x 143.4 um, 28899 um2 (front_end.area_um2, signoff run signoff/front_end.toml), with 1526 fF of wiring capacitance. The CSA's bias filters moved to `bias` as a floorplan choice: they carry no signal, they are the largest devices of the CSA, and in `bias` they sit beside the diodes that feed them, so the drawn cell keeps only the signal path and its matched arrays. The bias filters' share of the output noise power is now 4.2% (extracted run, noise at fast); shrinking the mirror-gate filters from 30 to 2 pF once raised ENC (failure list), so they keep their size, and the plan's 0.1 mm2 is not reached.
+
+**R13, crossings.** `make crossings` runs each block bench, `startup`, `channel` and `function` once at the five crossings (doc/crossings.md, with every command). The peaking-time span at the passive crossings was split by `signoff sim benches/crossings.toml channel --corner tt_rc_wcs,tt_rc_bcs,ff_hot_3v6_typical_rc,ss_cold_3v0_typical_rc,tt_typical --at ileak=0` (run folder build/runs/peaking_split, schematic):
+
+| Run | Peaking time (us) | Gain (mV/fC) |
+|---|---|---|
+| tt, 27 C, resistors and capacitors wcs | 2.362 | 45.243 |
+| tt, 27 C, resistors and capacitors bcs | 1.6069 | 54.946 |
+| ff, 3.6 V, 85 C, typical passives | 1.9965 | 49.476 |
+| ss, 3.0 V, -40 C, typical passives | 1.9386 | 49.698 |
+| tt, 3.3 V, 27 C, typical | 1.9659 | 49.622 |
+
+The passives alone give a span of 2.362/1.6069 = 1.470. Temperature and transistors with typical passives give 1.0299, longer when hot: rppd's temperature coefficient (170 ppm/K and 0.4 ppm/K2 in the kit) makes R(85 C)/R(-40 C) = 1.021, and both time constants follow R, so about 1.020 of it, and the transistors about 1.010. Together 1.470 x 1.030 = 1.514, the span seen at the crossings (2.398/1.583 = 1.514, make crossings) against a window of 2.4/1.6 = 1.5. The passives alone leave 2% for everything else, and rppd's temperature coefficient takes all of it. The kit's other resistors do not help: rhigh's coefficient (-2300 ppm/K) could null rppd's at about 7% of R, but its corner spread of +-25% against rppd's +-10% widens the passive span by as much as it saves; rsil's is +3100 ppm/K; cap_cmim's is 3.6 ppm/K. With C2 at 0.750 pF the ff crossing now peaks at 2.398 us, 0.1% inside, and the ss crossing at 1.583 us, 1.1% outside; no centring fits a span of 1.514 into 1.5, and these devices cannot narrow it, so the miss stays on the pending list under `crossings` with its figures. The gain misses there for the same reason: the MIM spread alone is the whole window. The lost operating point at ss with bcs passives and 0 pA is mended: the benches fall back to a 50 ms transient after Newton, gmin and source stepping, and seed the reference nodes, and every channel and function run at that crossing now finds its operating point, the function run by the transient fallback (make crossings). The CSA block testbench still gives no figure at ss, -40 C and 3.0 V with either passive corner: every operating point of its vgf sweep falls back to the transient and its f3db measure then fails, after about 20 CPU minutes a run. The channel benches at those corners find their operating points and meet their rows; why the testbench's deck does not was not traced, and it stays on the pending list under `crossings`.
+
+## CI time
+
+The last landing's CI recorded linearity at tt and stability at slow unfinished after 30 minutes and 2600 s in all. A whole extracted run with the pulse benches already at the ceilings below but the start-up bench still at 2 us took 24 min 18 s on 8 cores here, with 122 min of CPU; its three start-up runs took 10 to 12 minutes each and came last (extracted run before centring). The extracted netlist lists every finger as its own device: one channel run at tt (`rusage all`, copy of sim channel, tt) took 3.5 Newton iterations a time point and 6.5 ms a matrix load, against 2.25 and 3.4 ms on the schematic, and the start-up transient 16.5 iterations a point against 5.6. The benches were made cheaper where the figures did not move:
+
+- pulse benches step at most 20 ns instead of 5 ns (channel at tt: peak within 0.01%, 31 instead of 97 CPU s);
+- `function` and `dispersion` at most 50 ns, and the threshold ramp of `dispersion` runs four times faster (16 samples on the schematic: 0.0651 fC against 0.065 with the slow ramp);
+- `startup` steps at most 10 us after the ramp (10.2991 against 10.299 ms at tt, about 260 instead of 780 CPU s).
+
+INL at tt reads 0.038% in the extracted run against 0.003% in the run before centring, which had the same step ceilings; the change came with the new C2 and the seeded reference nodes, its cause was not separated, and the row keeps 26 times that figure in room.
+
+`.ci/run` on a clean clone with an empty HOME, with its package installs, the tests, the layout and both configurations side by side, took 25 min 10 s on 8 cores here, with 125 min of CPU (clean clone of commit e0dc0e7, while two block testbenches of `make crossings` ran beside it for its first 20 minutes). `signoff run signoff/galdre.toml` ended SIGNOFF OPEN with only the rows of the next issue open, and `signoff run signoff/front_end.toml` SIGNOFF PASS. Four of its runs, all at slow, needed the transient fallback and took 6 to 7 minutes each, so the fallback now steps 50 us instead of 10 us: copies of those four runs gave the same figures within 0.01% (gain 45.2436 against 45.2426 mV/fC, baseline shift 0.0599% against 0.0593%) in 112 to 210 CPU s each. `make crossings` ran before that change.
