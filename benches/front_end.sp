@@ -28,7 +28,7 @@ cload out 0 1p
 * settles the millisecond filters and the holder (the start-up limit is 50 ms). Skipping
 * Newton or its stepping was tried and made things worse, because the transient's first
 * point is itself a cold DC solution, which failed at several corners and samples.
-optran 1 1 1 50u 50m 0
+optran 1 1 1 10u 50m 0
 echo "galdre: long transient operating point"
 save v(xchannel.gout)
 tran 10n 8u

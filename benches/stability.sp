@@ -47,7 +47,7 @@ ipbuf 0 xshaper.vrdiv dc 0 ac 0
 * settles the millisecond filters and the holder (the start-up limit is 50 ms). Skipping
 * Newton or its stepping was tried and made things worse, because the transient's first
 * point is itself a cold DC solution, which failed at several corners and samples.
-optran 1 1 1 50u 50m 0
+optran 1 1 1 10u 50m 0
 echo "galdre: long transient operating point"
 * loop gain T = (Tv Ti - 1)/(Tv + Ti + 2) from a voltage and a current injection
 * at a break from node x (driver) to node y (feedback side)

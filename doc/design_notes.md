@@ -219,4 +219,4 @@ The last landing's CI recorded linearity at tt and stability at slow unfinished 
 
 INL at tt reads 0.038% in the extracted run against 0.003% in the run before centring, which had the same step ceilings; the change came with the new C2 and the seeded reference nodes, its cause was not separated, and the row keeps 26 times that figure in room.
 
-`.ci/run` on a clean clone with an empty HOME, with its package installs, the tests, the layout and both configurations side by side, took 25 min 10 s on 8 cores here, with 125 min of CPU (clean clone of commit e0dc0e7, while two block testbenches of `make crossings` ran beside it for its first 20 minutes). `signoff run signoff/galdre.toml` ended SIGNOFF OPEN with only the rows of the next issue open, and `signoff run signoff/front_end.toml` SIGNOFF PASS. Four of its runs, all at slow, needed the transient fallback and took 6 to 7 minutes each, so the fallback now steps 50 us instead of 10 us: copies of those four runs gave the same figures within 0.01% (gain 45.2436 against 45.2426 mV/fC, baseline shift 0.0599% against 0.0593%) in 112 to 210 CPU s each. `make crossings` ran before that change.
+`.ci/run` on a clean clone with an empty HOME, with its package installs, the tests, the layout and both configurations side by side, took 25 min 10 s on 8 cores here, with 125 min of CPU (clean clone of commit e0dc0e7, while two block testbenches of `make crossings` ran beside it for its first 20 minutes). `signoff run signoff/galdre.toml` ended SIGNOFF OPEN with only the rows of the next issue open, and `signoff run signoff/front_end.toml` SIGNOFF PASS. Four of its runs, all at slow, needed the transient fallback and took 6 to 7 minutes each. A fallback stepping 50 us instead of 10 us gave the same figures within 0.01% on copies of those four runs (gain 45.2436 against 45.2426 mV/fC, baseline shift 0.0599% against 0.0593%), but in the next whole `.ci/run` (clean clone of commit ddc7571) the shaper fault's channel run at tt lost its operating point ("Transient op failed, timestep too small"), so the fault was not judged, and the run took 151 min of CPU against 125. The fallback stays at 10 us steps.
