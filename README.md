@@ -14,26 +14,26 @@ Galdre is one readout channel for a CdTe pixel spectrometer on IHP SG13G2. It tu
 
 ## Results
 
-The figures below are from one whole `signoff run signoff/galdre.toml` with the drawn front end extracted from its layout and the other blocks from their schematics (the extracted run of the design notes). Slow is ss, 3.0 V, -40 C with resistors and capacitors wcs; fast is ff, 3.6 V, 85 C with bcs. Rows with leakage are the worse of 0 and 20 pA; the noise rows are at 85 C; rows with mismatch give the worst of their samples.
+Each cell gives the schematic figure, then the extracted one. The extracted figures are from `.ci/run` on a clean clone of commit 6f56e67, whose `signoff run signoff/galdre.toml` simulates every bench with the drawn front end extracted from its layout and the other blocks from their schematics. The schematic figures are from `signoff sim signoff/galdre.toml` of every bench with `--schematic` and the same benches (run folders build/runs/schematic_final and, for dispersion, startup and stability, build/runs/schematic_final2). Slow is ss, 3.0 V, -40 C with resistors and capacitors wcs; fast is ff, 3.6 V, 85 C with bcs. Rows with leakage give the worse of 0 and 20 pA, the noise rows are at 85 C, and rows with mismatch give the worst of their samples. A dash marks a schematic run without a figure: linearity at slow was stopped after 27 minutes with five of its ten charges run, each of whose operating points had fallen back to the transient, and stability at slow had not finished when this table was written. The extracted figures are the signed-off ones.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| Tester steps of 10, 1 and 10 fC, hits with vth near 4 fC | exactly 2 | 2 | 2 | 2 | met |
-| Charge gain with 3 pF (mV/fC) | 45 to 55 | 49.54 | 45.24 | 54.72 | met |
-| Peaking time (us) | 1.6 to 2.4 | 1.963 | 2.332 | 1.630 | met |
-| INL from 0.25 to 28 fC, 20 pA (% of full scale) | 1 | 0.038 | 0.012 | 0.015 | met |
-| ENC with 3 pF and 20 pA at 85 C (e rms) | 150 | 91.0 | 93.7 | 89.4 | met |
-| ENC, stretch (e rms) | 100 | 91.0 | 93.7 | 89.4 | met |
-| Undershoot after 28 fC (% of peak) | 1 | 0.014 | 0.010 | 0.007 | met |
-| Baseline shift, 0 to 20 pA (% of 28 fC peak) | 1 | 0.002 | 0.059 | 0.003 | met |
-| Test-mode gain error, worst of 8 mismatch samples (%) | 3 | 0.77 | 0.58 | 0.97 | met |
-| Power, idle at 3.3 V (mW) | 2.0 | 1.86 | | | met |
-| Threshold dispersion, 16 mismatch samples (fC sigma, stretch) | 0.1 | 0.104 | | | missed (stretch) |
-| Phase margin, CSA, worse of detector and test mode (deg) | 45 | 84.4 | 82.9 | 85.9 | met |
-| Phase margin, gain stage (deg) | 45 | 98.6 | 98.7 | 98.2 | met |
-| Phase margin, worst shaper loop (deg) | 45 | 66.5 | 77.7 | 55.2 | met |
-| Phase margin, baseline holder (deg) | 45 | 89.5 | 89.3 | 89.8 | met |
-| Start-up to baseline within 1% (ms) | 50 | 10.3 | 11.4 | 8.0 | met |
+| Tester steps of 10, 1 and 10 fC, hits with vth near 4 fC | exactly 2 | 2 / 2 | 2 / 2 | 2 / 2 | met |
+| Charge gain with 3 pF (mV/fC) | 45 to 55 | 49.62 / 49.55 | 45.30 / 45.24 | 54.77 / 54.72 | met |
+| Peaking time (us) | 1.6 to 2.4 | 1.966 / 1.964 | 2.331 / 2.332 | 1.633 / 1.630 | met |
+| INL from 0.25 to 28 fC, 20 pA (% of full scale) | 1 | 0.001 / 0.038 | — / 0.012 | 0.019 / 0.015 | met |
+| ENC with 3 pF and 20 pA at 85 C (e rms) | 150 | 97.8 / 91.0 | 99.5 / 93.7 | 97.6 / 89.4 | met |
+| ENC, stretch (e rms) | 100 | 97.8 / 91.0 | 99.5 / 93.7 | 97.6 / 89.4 | met |
+| Undershoot after 28 fC (% of peak) | 1 | 0.050 / 0.014 | 0.023 / 0.010 | 0.006 / 0.007 | met |
+| Baseline shift, 0 to 20 pA (% of 28 fC peak) | 1 | 0.002 / 0.002 | 0.001 / 0.059 | 0.001 / 0.003 | met |
+| Test-mode gain error, worst of 8 mismatch samples (%) | 3 | 0.97 / 0.77 | 0.67 / 0.58 | 1.23 / 0.97 | met |
+| Power, idle at 3.3 V (mW) | 2.0 | 1.86 / 1.86 |  |  | met |
+| Threshold dispersion, 16 mismatch samples (fC sigma, stretch) | 0.1 | 0.065 / 0.104 |  |  | missed extracted (stretch) |
+| Phase margin, CSA, worse of detector and test mode (deg) | 45 | 94.6 / 84.4 | — / 82.9 | 95.5 / 85.9 | met |
+| Phase margin, gain stage (deg) | 45 | 101.0 / 98.6 | — / 98.7 | 99.2 / 98.2 | met |
+| Phase margin, worst shaper loop (deg) | 45 | 66.5 / 66.5 | — / 77.7 | 55.2 / 55.2 | met |
+| Phase margin, baseline holder (deg) | 45 | 89.5 / 89.5 | — / 89.3 | 89.8 / 89.8 | met |
+| Start-up to baseline within 1% (ms) | 50 | 10.3 / 10.3 | 11.3 / 11.4 | 8.0 / 8.0 | met |
 | Model against transistors, sequencer bench, flow | | | | | not built |
 
 `signoff run signoff/front_end.toml` checks the drawn front end alone: DRC, LVS and extraction pass, the cell is 28899 um2 (201.5 x 143.4 um), and its charge gain from `in` with 3 pF to the gain-stage output is 23.62, 21.91 and 25.57 mV/fC at tt, slow and fast against 21.1 to 25.8, the channel's window over the shaper's gain at tt. Both planted faults are caught: a shaper R2 with one segment left out (gain at slow 44.49 mV/fC) and the layout's Mf source moved onto the CSA output (LVS).

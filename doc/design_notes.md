@@ -166,10 +166,10 @@ The split of the spectrum pointed at the input transistor's series noise, which 
 |---|---|---|---|---|---|---|---|
 | 0.758 pF | schematic | 49.37 | 45.154 | 54.561 | 0.34% | 0.80% | schematic run |
 | 0.758 pF | extracted | 49.37 | 45.084 | 54.527 | 0.19% | 0.87% | extracted run before centring |
-| 0.750 pF | schematic | 49.60 | 45.189 | 54.768 | 0.42% | 0.42% | sim channel `--schematic`, every corner |
+| 0.750 pF | schematic | 49.55 | 45.304 | 54.769 | 0.68% | 0.42% | schematic sim of every bench (run folder build/runs/schematic_final) |
 | 0.750 pF | extracted | 49.54 | 45.243 | 54.718 | 0.54% | 0.51% | extracted run |
 
-The drawn cell moved the gain by -0.16% at slow and -0.06% at fast; which of its wires carries most of that was not split. C2 was then centred on the extracted figures: a 1% smaller C2 raised the gain by only 0.33% (two copies of sim channel, tt, on the schematic netlists with C2 sides of 22.42 and 22.30 um), because the shorter Rd C2 time constant lowers the shaped peak, so the side went from 22.42 to 22.30 um (0.758 to 0.750 pF, in `pz_gain.sp` and in the layout script). The extracted room is now 0.51% (at fast) at the closer end, more than the schematic's at either size of C2 (0.34% and 0.42%). At the crossings of the ranges the MIM spread alone (1.1/0.9 = 1.222) equals the window (55/45), so no size of C2 holds every crossing (R13).
+The drawn cell moved the gain by -0.16% at slow and -0.06% at fast; which of its wires carries most of that was not split. C2 was then centred on the extracted figures: a 1% smaller C2 raised the gain by only 0.33% (two copies of sim channel, tt, on the schematic netlists with C2 sides of 22.42 and 22.30 um), because the shorter Rd C2 time constant lowers the shaped peak, so the side went from 22.42 to 22.30 um (0.758 to 0.750 pF, in `pz_gain.sp` and in the layout script). The extracted room is now 0.51% (at fast) at the closer end, more than the schematic's closer end at either size of C2 (0.34% and 0.42%). A first schematic run of `channel` at 0.750 pF, before the reference nodes were seeded, read 45.189 mV/fC at slow with 20 pA from a DC solution that gmin stepping found, with the baseline 1.6 mV high, against 45.318 at 0 pA (run folder build/runs/channel_schematic). The run above, whose two slow operating points both came from the transient fallback, reads 45.308 and 45.304. Why the two solutions at 20 pA differ was not traced; the extracted runs read 45.249 and 45.243. At the crossings of the ranges the MIM spread alone (1.1/0.9 = 1.222) equals the window (55/45), so no size of C2 holds every crossing (R13).
 
 **R10, pole-zero matching under mismatch.** `leakage` at fast with 20 pA and eight mismatch samples, by `signoff sim signoff/galdre.toml leakage --corner fast --samples 8 --at ileak=2e-11` (run folders build/runs/leakage_mc_extracted and, with `--schematic`, build/runs/leakage_mc_schematic):
 
@@ -219,4 +219,4 @@ The last landing's CI recorded linearity at tt and stability at slow unfinished 
 
 INL at tt reads 0.038% in the extracted run against 0.003% in the run before centring, which had the same step ceilings; the change came with the new C2 and the seeded reference nodes, its cause was not separated, and the row keeps 26 times that figure in room.
 
-`.ci/run` on a clean clone with an empty HOME, with its package installs, the tests, the layout and both configurations side by side, took 25 min 10 s on 8 cores here, with 125 min of CPU (clean clone of commit e0dc0e7, while two block testbenches of `make crossings` ran beside it for its first 20 minutes). `signoff run signoff/galdre.toml` ended SIGNOFF OPEN with only the rows of the next issue open, and `signoff run signoff/front_end.toml` SIGNOFF PASS. Four of its runs, all at slow, needed the transient fallback and took 6 to 7 minutes each. A fallback stepping 50 us instead of 10 us gave the same figures within 0.01% on copies of those four runs (gain 45.2436 against 45.2426 mV/fC, baseline shift 0.0599% against 0.0593%), but in the next whole `.ci/run` (clean clone of commit ddc7571) the shaper fault's channel run at tt lost its operating point ("Transient op failed, timestep too small"), so the fault was not judged, and the run took 151 min of CPU against 125. The fallback stays at 10 us steps.
+`.ci/run` on a clean clone with an empty HOME, with its package installs, the tests, the layout and both configurations side by side, took 25 min 10 s on 8 cores here, with 125 min of CPU (clean clone of commit e0dc0e7, while two block testbenches of `make crossings` ran beside it for its first 20 minutes). `signoff run signoff/galdre.toml` ended SIGNOFF OPEN with only the rows of the next issue open, and `signoff run signoff/front_end.toml` SIGNOFF PASS. Four of its runs, all at slow, needed the transient fallback and took 6 to 7 minutes each. A fallback stepping 50 us instead of 10 us gave the same figures within 0.01% on copies of those four runs (gain 45.2436 against 45.2426 mV/fC, baseline shift 0.0599% against 0.0593%), but in the next whole `.ci/run` (clean clone of commit ddc7571) the shaper fault's channel run at tt lost its operating point ("Transient op failed, timestep too small"), so the fault was not judged, and the run took 151 min of CPU against 125. The fallback stays at 10 us steps. `.ci/run` on a clean clone of commit 6f56e67, whose benches are those of e0dc0e7, then took 26 min 59 s with 131 min of CPU, with a schematic `signoff sim` on three cores beside it, and ended green with the same verdicts and the fault caught.
