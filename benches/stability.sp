@@ -44,9 +44,8 @@ ipbuf 0 xshaper.vrdiv dc 0 ac 0
 
 .control
 * A failed Newton solution falls back to a 50 ms transient with all sources on, which
-* settles the millisecond filters and the holder (the start-up limit is 50 ms). Skipping
-* Newton or its stepping was tried and made things worse, because the transient's first
-* point is itself a cold DC solution, which failed at several corners and samples.
+* settles the millisecond filters and the holder (the start-up limit is 50 ms). The design
+* notes keep the other fallbacks tried ("DC operating points after the changes").
 optran 1 1 1 10u 50m 0
 echo "galdre: long transient operating point"
 * loop gain T = (Tv Ti - 1)/(Tv + Ti + 2) from a voltage and a current injection
@@ -68,8 +67,8 @@ let tdb = db(tcsa)
 let tph = 180/pi*cph(tcsa)
 meas ac csa_fu_det when tdb=0 fall=1
 meas ac csa_ph_det find tph when tdb=0 fall=1
-* About 80 dB when the probe really opens the loop; fb tied to csaout inside the drawn
-* cell would leave the probe shorted and this near 0 dB.
+* The loop gain at 1 kHz shows that the probe opens the loop in the extracted cell: about
+* 30 dB there against 33 dB on the schematic at tt (design notes, R11).
 meas ac csa_loop_gain_db find tdb at=1e3
 set csa_t1k = "$&csa_loop_gain_db"
 let pm = 180 + csa_ph_det - 360*floor((csa_ph_det + 180)/360)

@@ -33,9 +33,8 @@ cload out 0 1p
 
 .control
 * A failed Newton solution falls back to a 50 ms transient with all sources on, which
-* settles the millisecond filters and the holder (the start-up limit is 50 ms). Skipping
-* Newton or its stepping was tried and made things worse, because the transient's first
-* point is itself a cold DC solution, which failed at several corners and samples.
+* settles the millisecond filters and the holder (the start-up limit is 50 ms). The design
+* notes keep the other fallbacks tried ("DC operating points after the changes").
 optran 1 1 1 10u 50m 0
 echo "galdre: long transient operating point"
 set wr_vecnames

@@ -36,7 +36,7 @@ Each cell gives the schematic figure, then the extracted one. The extracted figu
 | Start-up to baseline within 1% (ms) | 50 | 10.3 / 10.3 | 11.3 / 11.4 | 8.0 / 8.0 | met |
 | Model against transistors, sequencer bench, flow | | | | | not built |
 
-`signoff run signoff/front_end.toml` checks the drawn front end alone: DRC, LVS and extraction pass, the cell is 28899 um2 (201.5 x 143.4 um), and its charge gain from `in` with 3 pF to the gain-stage output is 23.62, 21.91 and 25.57 mV/fC at tt, slow and fast against 21.1 to 25.8, the channel's window over the shaper's gain at tt. Both planted faults are caught: a shaper R2 with one segment left out (gain at slow 44.49 mV/fC) and the layout's Mf source moved onto the CSA output (LVS).
+`signoff run signoff/front_end.toml` checks the drawn front end alone: DRC, LVS and extraction pass, the cell is 28899 um2 (201.5 x 143.4 um), and its charge gain from `in` with 3 pF to the gain-stage output is 23.62, 21.91 and 25.57 mV/fC at tt, slow and fast against 21.1 to 25.8, the channel's window over the shaper's gain at tt. Both planted faults are caught in the faults stages of the same `.ci/run`: a shaper R2 with one segment left out (gain at slow 44.49 mV/fC, signoff/galdre.toml) and the layout's Mf source moved onto the CSA output (LVS, signoff/front_end.toml).
 
 ![The drawn front end](doc/front_end_layout.png)
 
@@ -48,7 +48,7 @@ At the crossings of the ranges (`make crossings`, doc/crossings.md) the channel 
 
 | Port | Direction | Domain | Function |
 |---|---|---|---|
-| in | inout | 3.3 V | Detector input, DC at the CSA input level (about vdd - 0.7 V) |
+| in | inout | 3.3 V | Detector input, DC at the CSA input level (2.62 V at tt, 3.3 V, in the operating point of `signoff sim signoff/galdre.toml channel --corner tt`) |
 | out | output | 3.3 V | Shaped output, baseline at vbl, positive pulses of 50 mV/fC, drives up to 1 pF |
 | hit | output | 1.2 V | High while out is above vth |
 | vth | input | 3.3 V | Discriminator threshold, absolute |
