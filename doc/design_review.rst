@@ -4,6 +4,9 @@ Design review of the channel plan
 The plan was reviewed before design by reviewers who had only the requirements and the
 plan. Each finding below is a fault shown with a failing case. A second reading of the plan
 added two cases (S1, S2), and a review of the first transistor-level channel added R8 to R13.
+R14 to R18 are faults in the plan for the channel model and the sequencer, found before it
+was issued, and R19 to R28 come from one reader's review of the detailed plan for the
+model's equations, the sequencer's timing and the benches' checks.
 The fix is now part of the design, and the last column names the bench or run that covers it.
 Figures from those runs are in the design notes.
 
@@ -131,3 +134,142 @@ Figures from those runs are in the design notes.
        stepping, and the reference nodes are seeded.
      - ``make crossings`` (doc/crossings.md); ``signoff sim benches/crossings.toml channel``
        at the split corners (notes)
+   * - R14
+     - The model's nonlinearity was to follow the channel's own transfer curve. The channel
+       is AC-coupled, so that curve is its pulses, and a model built on them makes the
+       agreement row read near zero whatever the blocks do. A circuit fault would then move
+       both sides together.
+     - Binding (model_agreement, fault_circuit_model)
+     - The nonlinearity comes from the blocks' own DC curves: the CSA's open-loop curve from
+       a DC sweep of the detector current, the gain stage's from a DC sweep of current into
+       pzin, and the shaper's from a DC sweep of its input. No parameter is taken from the
+       channel's pulses.
+     - ``model`` at every corner (its parameters are printed beside error_pct)
+   * - R15
+     - The front end's parameters were to come from the schematic block benches while the
+       channel that the model is compared with holds the extracted cell. The extraction
+       moves the gain by a few percent, which alone can use up the 2% row.
+     - Binding (model_agreement)
+     - The front-end block decks of the ``model`` bench simulate the extracted
+       ``front_end`` through the sign-off's netlist at the same corner.
+     - ``model`` at every corner
+   * - R16
+     - An ``adc_bridge`` with a band between in_low and in_high passes X on every edge, and
+       Icarus counts 0 to X and X to 1 as two rising edges (a 10 MHz clock gave 395 rising
+       edges in 20 us instead of 197).
+     - Binding (sequencer_bench, function)
+     - Every bridge into ``d_cosim`` has in_low equal to in_high at half of vddd, and the
+       sequencer bench compares the clock edges that the RTL saw with the analog time.
+     - ``sequencer`` (clock-edge check), ``function`` at every corner
+   * - R17
+     - A self-check written with ``$error`` prints a line that voids a command bench's run,
+       so a failure would show as a crash and a planted logic fault as no catch.
+     - Binding (sequencer_bench, fault_logic)
+     - Every check counts its misses into the ``failures`` figure, and the bench exits 0
+       once its simulations ran.
+     - ``sequencer``; the ``sequencer_extra_strobe`` fault
+   * - R18
+     - The count window ran from the last ``inj`` rise only. With 10 us strobes ``done``
+       came while ``inj`` was still high and the plate was still returning (R5), so a
+       tester changing vinj_lo on ``done`` would inject about 10 fC unstrobed, and a window
+       closed at the strobe's end would pass with any strobe of 5 us or more.
+     - Binding (sequencer_bench)
+     - ``done`` rises at the later of 5 us after the last ``inj`` rise and 50 us after its
+       fall. The bench sends directed hits at 4.9 us after a short strobe and after
+       ``done``, and checks ``done`` against both edges.
+     - ``sequencer`` (directed runs)
+   * - R19
+     - The CSA's open-loop curve was to come from the detector-current sweep alone. Mf and
+       the twenty Mpz draw 21 times the detector current from csaout, so the slope falls
+       from about 7260 at 20 to 400 pA to 14 above 50 nA, and above 115 nA at tt (30 nA at
+       fast) V(in) collapses to several volts below ground. A unit-slope clamp fitted to
+       all of it puts a0 anywhere from 14 to 7260, and the charge loss with 3 pF moves by up
+       to 5%.
+     - Binding (model_agreement)
+     - a0 comes from the points within 0.1 V of the operating point, which the fine
+       reset sweep holds, and every point whose input has left its operating point by more
+       than 20 mV is dropped before the limits are fitted.
+     - ``model`` at every corner; ``tests/test_model_fit.py``
+   * - R20
+     - A slip inside a block moves both sides of the agreement row, because the block
+       benches extract the model from the faulty block (the shaper R2 fault moves the
+       transistor gain at slow from 45.24 to 44.49 mV/fC and the shaper bench sees it
+       too). Load slips of the channel on ``out`` (60 fF to 6 pF, +0.09%) and ``pzin``
+       (20 fF to 2 pF, +0.37%) move nothing past 2%. The Mpz ratio is fixed at 20 in the
+       model, so a missing unit (a tail of about 0.06%) is seen by no row.
+     - Binding (fault_circuit_model)
+     - Every block bench of the ``model`` bench is wired in its own deck, not from
+       ``channel.sp``, and the planted fault is the channel's input wire load written as
+       30 pF instead of 30 fF (peaks 8.5% low at tt). The Mpz ratio stays structural, as
+       the technique makes it, and a missing unit is left to LVS of the drawn cell.
+     - ``channel_input_load`` fault on ``model_agreement``
+   * - R21
+     - Short strobes pass as short ``inj`` pulses and lose charge, because the return
+       starts when ``inj`` falls: 10 fC read 1.9% low with 1 us, 7.3% with 0.2 us and
+       8.4% with a one-clock strobe.
+     - Binding for the tester procedure
+     - The sequencer keeps the strobe's length, and the tester procedure asks for 5 to
+       10 us of strobe high time.
+     - ``doc/tester_procedure.md``; ``testmode`` (20 us strobe)
+   * - R22
+     - With the production counts the 5 us term of the window can never be the later one,
+       because ``inj`` falls at least one clock after it rises. The plate is back within
+       1 mV of vinj_hi 39.4 us after ``inj`` falls at 28 fC at every corner, inside the
+       50 us wait.
+     - Minor
+     - The term stays, since the window is defined as the later of the two, and the reset
+       testbench checks it on a copy with a short return wait, where it sets ``done``.
+     - ``sequencer`` (``rtl_failures``)
+   * - R23
+     - A start raised within about 2.4 clocks of the reset release is lost; a strobe rising
+       within 150 ns after start is taken as high at start and skipped, so a tester that
+       sends exactly strobe_count strobes waits for ever; a start during a run is dropped,
+       not queued; with strobe_count = 1023 a channel that fires twice a strobe still
+       reads 1023.
+     - Minor (tester rules)
+     - The tester procedure states the rules: start at least 3 clocks after the reset
+       release and after ``done``, the first strobe at least 1 us after start, and a strobe
+       count of at most 511.
+     - ``doc/tester_procedure.md``; ``sequencer`` (directed runs with a strobe high at
+       start and a start during a run)
+   * - R24
+     - A check that ``done`` comes no earlier than 50 us after the last fall passes when
+       ``done`` never rises, and so do the checks that read the count at ``done``.
+     - Binding (false pass)
+     - A run whose ``done`` never rises is a miss, ``done`` must also come within the
+       sequencer's latency of its close, and the count is read one clock after ``done``
+       and again at the end of the run.
+     - ``sequencer`` (directed runs)
+   * - R25
+     - The S-curve checks did not look at its width: with the noise off by 2 or absent,
+       the count far below and far above, the monotonic check and an interpolated 50%
+       point all still pass.
+     - Binding (false pass)
+     - The scan fits an erf (``galdre.scurve.fit``) and its sigma must lie within a factor
+       of 2 of ENC times the gain, with thresholds at most 0.75 sigma apart near the 50%
+       point.
+     - ``sequencer`` (threshold scan)
+   * - R26
+     - A line that starts with ``Error`` or ``error:`` on the bench's output voids its run,
+       as a failed assertion or an echoed tool log would.
+     - Minor
+     - Misses are printed as ``miss:`` lines, tool logs stay in files of the run folder
+       and are read by the script, and ``failures`` is printed once.
+     - ``sequencer``
+   * - R27
+     - A 10 MHz clock from a pulse source in the channel's transient forces about 24 time
+       points a period. With the extracted front end, ``function`` at tt took 911 CPU s
+       against 92 s with no clock, and the whole of CI would come to 33 to 36 minutes.
+     - Binding (CI time)
+     - ``function`` takes its clock from a smooth source with edges of about 5 ns, which
+       adds no breakpoints, under a step ceiling of a quarter period so that the bridge
+       sees every edge. The sequencer bench keeps a pulse clock, where a clock is cheap.
+     - ``function`` at every corner; CI time in the notes
+   * - R28
+     - Five transients in the ``model`` bench mean five operating points; where Newton
+       fails, as it does at slow, five 50 ms fallbacks would take about 32 minutes.
+     - Minor (CPU time)
+     - Every block deck and the transistor deck of the ``model`` bench first runs an
+       operating-point pass whose node voltages seed the later analyses as nodesets, and
+       each DC sweep starts at the operating point and runs outwards.
+     - ``model`` at slow

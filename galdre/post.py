@@ -31,11 +31,28 @@ def _pulse(table, start=PULSE_START, stop=None, window=None):
     return base, t_peak, v_peak - base
 
 
+COUNT_BITS = 10
+
+
+def sequencer_count(table, vddd):
+    """The sequencer's count once done has risen, read from its bit vectors at the end."""
+    done = table["v(done)"]
+    if not np.any(done[:-1] < 0.5 * vddd) or done[-1] < HIT_HIGH * vddd:
+        raise measure.MeasurementError("the sequencer did not raise done within the run")
+    count = 0
+    for bit in range(COUNT_BITS):
+        level = table[f"v(c{bit})"][-1]
+        if HIT_LOW * vddd < level < HIT_HIGH * vddd:
+            raise measure.MeasurementError(f"count bit {bit} ends between the logic levels")
+        count += (level > 0.5 * vddd) << bit
+    return count
+
+
 def function(folder):
     table = measure.read_table(folder / "function.txt")
     vddd = table["v(vddd)"].mean()
-    hits = measure.rising_edges(table["time"], table["v(hit)"], HIT_LOW * vddd, HIT_HIGH * vddd)
-    return {"hits": hits}
+    analog = measure.rising_edges(table["time"], table["v(hit)"], HIT_LOW * vddd, HIT_HIGH * vddd)
+    return {"hits": sequencer_count(table, vddd), "analog_hits": analog}
 
 
 def channel(folder):

@@ -1,0 +1,29 @@
+Galdre model parameters, test injection
+
+* SUPPLIES AND BIAS
+vsup vdd 0 {vdd}
+vlogic vddd 0 {vddd}
+iiref vdd iref 5u
+xbias iref vrefpz vreff vgf nbias pbias vcas ibgain ibshaper ibdisc ibblh ibinj vdd 0 bias
+
+* TESTER LEVELS AND STROBE
+vhi vinj_hi 0 1.4
+vlo vinj_lo 0 1.2
+vstrobe inj0 0 pulse(0 {vddd} 5u 5n 5n 10u 100u)
+rstrobe inj0 inj 50
+
+* CSA INPUT AS A DRIVEN VIRTUAL GROUND
+vin in 0 dc {vin_q}
+xinj in inj vinj_hi vinj_lo ibinj vdd vddd 0 injection
+
+.nodeset v(iref)=0.95 v(xbias.pdiode)={vdd-1.1} v(xinj.plate)=1.4
+
+.control
+set wr_vecnames
+set wr_singlescale
+optran 1 1 1 10u 50m 0
+echo "galdre: long transient operating point"
+tran 1n 40u 0 2n
+wrdata injection_step.txt i(vin) i(vlo) v(xinj.plate) v(inj)
+.endc
+.end

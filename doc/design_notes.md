@@ -220,3 +220,23 @@ The last landing's CI recorded linearity at tt and stability at slow unfinished 
 INL at tt reads 0.038% in the extracted run against 0.003% in the run before centring, which had the same step ceilings; the change came with the new C2 and the seeded reference nodes, its cause was not separated, and the row keeps 26 times that figure in room.
 
 `.ci/run` on a clean clone with an empty HOME, with its package installs, the tests, the layout and both configurations side by side, took 25 min 10 s on 8 cores here, with 125 min of CPU (clean clone of commit e0dc0e7, while two block testbenches of `make crossings` ran beside it for its first 20 minutes). `signoff run signoff/galdre.toml` ended SIGNOFF OPEN with only the rows of the next issue open, and `signoff run signoff/front_end.toml` SIGNOFF PASS. Four of its runs, all at slow, needed the transient fallback and took 6 to 7 minutes each. A fallback stepping 50 us instead of 10 us gave the same figures within 0.01% on copies of those four runs (gain 45.2436 against 45.2426 mV/fC, baseline shift 0.0599% against 0.0593%), but in the next whole `.ci/run` (clean clone of commit ddc7571) the shaper fault's channel run at tt lost its operating point ("Transient op failed, timestep too small"), so the fault was not judged, and the run took 151 min of CPU against 125. The fallback stays at 10 us steps. `.ci/run` on a clean clone of commit 6f56e67, whose benches are those of e0dc0e7, then took 26 min 59 s with 131 min of CPU, with a schematic `signoff sim` on three cores beside it, and ended green with the same verdicts and the fault caught.
+
+## Channel model, sequencer and flow
+
+The Verilog-A model (model/channel.va) writes each block as its equations. The CSA is a transconductor with an output conductance and capacitance, limited by a steep conductance beyond the ends of its DC curve, with Cin, Cf and Mf's weak-inversion law around it. The pole-zero stage is Cpz and twenty copies of the same law, and the gain stage is Rd and C2 around an amplifier of the same kind. The shaper is two poles and a third on the gain-stage output, followed by its DC curve. The holder is a saturating integrator into pzin, the discriminator a smooth latch (tau dy/dt = tanh((x + h y)/w) - y), and the injection a switched plate with a current-limited return. The `model` bench takes every parameter from block decks in benches/model at the bench's corner, with the extracted front end, and compares the model with the transistor channel at 1, 5, 10, 20 and 28 fC (3 pF, 20 pA).
+
+Failures met while building them:
+
+- **Large pulses 35% low in the first model.** Each amplifier was a conductance pulling its output towards the DC curve, which limits its output current to the conductance times the curve's range (about 47 nA for the gain stage). The model agreed within 0.10% at 1 fC and read 34.6% low at 28 fC (sim model, tt, first model). The amplifiers are now a transconductor and an output conductance, with the limits as a conductance a thousand times the amplifier's own beyond the ends of the curve, and the worst error fell to 0.31% on the same parameters (the model's deck rerun in that folder).
+- **Reset law fitted over too wide a range.** The detector sweep was widened to 2 nA to cover the CSA's curve, and Mf's weak-inversion law no longer fitted it (worst residual 23% at tt). The law is fitted up to 400 pA, which a 28 fC pulse reaches, and the curve fit uses the whole sweep.
+- **Gain-stage curve fitted on saturated points at fast.** At fast the gain stage has only 0.53 V of room above its operating point, and a window of 0.5 V either side took in points where its input had collapsed: a0 came out as 9.9. The gain is now taken from 0.8 V below to 0.1 V above the operating point, the direction in which pulses move it, and points whose input has left its operating point by more than 20 mV are dropped (R19).
+- **Model INL of 0.24% at fast.** The CSA's DC curve comes from a sweep of the detector current, in which Mf and the Mpz draw 21 times that current from the CSA output. Fitted as the amplifier's own curve, the load looked like a soft limit, and the model compressed the 28 fC pulse (make linearity, before the change). The limits are now fitted with the model's Mf and Mpz currents taken out.
+- **Injection capacitor read 46.4 fF.** The charge was integrated from the source current sampled at a 20 ns step ceiling, which misses most of a transfer that lasts tens of nanoseconds. At a 2 ns ceiling the same deck gives 49.98 fF, and a lone cap_cmim of 5.72 um by 5.72 um reads 49.99 fF in an AC run (scratch deck at tt).
+- **Block decks lost their operating points at slow.** Each analysis of the front-end deck fell back to the 50 ms transient, and the gain-stage sweep then stopped with "timestep too small" (sim model, slow). Every block deck and the transistor deck now start with an operating-point pass whose node voltages seed the later analyses as nodesets, and each DC sweep starts at the operating point and runs outwards. The slow model bench then ran with no fallback (R28).
+- **Function bench of over 20 CPU minutes.** With the sequencer in `d_cosim` and a 10 MHz pulse source as its clock, the extracted channel at tt had not finished after 20 CPU minutes: the source adds four breakpoints a period. The clock now comes from a smooth source with edges of about 5 ns and no breakpoints, under a step ceiling of 25 ns so that the bridge sees every edge. The same deck then took 3.4 CPU minutes at tt (scratch copy of sim function, tt) (R27).
+- **Time reversal in the Icarus shim.** At fast the function bench stopped on "Error: time reversal (...) in Icarus Shim VPI", four times at the `inj` falls, by up to 0.9 ns (sim function, fast), which voids the run. With its default output delay of 1 ns, `d_cosim` cuts the analog step back to the time of each output change after Icarus has already run to the end of the step. A coarser Verilog time step hides steps back shorter than itself: 10 ns cleared the function bench but lost the threshold scan ("XSPICE time is behind vtime", then "timestep too small"), and 20 ns output edges only moved the error to the rise of `done` (sim function, fast, each). The RTL keeps its 1 ns/1 ps timescale, and `d_cosim` hands its outputs on 30 ns after they change, more than the 25 ns step ceiling, so no step is cut back (sim function, fast, clean). The scan deck uses 100 ns against its 50 ns ceiling.
+- **Co-simulations of more than about 15 ms fail.** A scan of 19 ms failed near 15.6 ms with every output delay and timescale tried, with thousands of "XSPICE time is behind vtime" messages and then "timestep too small", while scans of 13 ms ran clean (sequencer bench at tt). The scan therefore runs its points in two transients of 12.7 ms, each after its own settling train.
+- **S-curve shifted by the holder.** Under a train of 4 fC strobes every 30 us the holder settles with the pulse peak about 5 mV higher than after one pulse, because its input stage saturates on the positive pulse and not on the slower return. The first scan, placed about the single-pulse prediction, counted 19 of 20 at six sigma above it (sequencer bench, first scan). The scan now runs a settling train of 200 strobes first, places its points about the settled pulse height, and judges each point against the pulses it saw. The shift is in the tester procedure.
+- **Scan record of 460 MB.** Every time point of a 13 ms co-simulation was written. The scan now writes its vectors on a 100 ns grid.
+- **The INL record showed a step at 10.54 fC.** The model's gain at tt jumped by 0.13% between 10.53 and 10.54 fC (make linearity). The 10 ns input pulse with 1 ns edges is integrated at the bench's 20 ns step ceiling to about 0.1%, and the error changes where the step sequence does: with 5 ns edges at the same ceiling the gain read 0.5% higher, and with a 0.5 ns ceiling both pulses agree to 0.01% (model deck of the make linearity run at tt, each). The record now runs at a 0.5 ns ceiling. The channel benches keep their 1 ns edges at 20 ns. On the transistors these read the gain 0.34% below a pulse with 5 ns edges at the same ceiling (transistor deck of sim model, tt, both shapes); for the model the 5 ns edges were the less accurate ones, and the transistors were not run at the fine ceiling, so their own error at 20 ns is known only to be of that order.
+

@@ -1,0 +1,173 @@
+# Galdre readout channel
+
+Galdre is one readout channel for a CdTe pixel spectrometer on IHP SG13G2. A charge-sensitive amplifier with a single PMOS input and continuous transistor reset integrates the detector charge. A pole-zero stage built from twenty copies of the CSA's own reset transistor and feedback capacitor differentiates it, so that the pulse does not depend on detector leakage, and an RC² shaper gives a 2 us peaking time at 50 mV/fC. A slow baseline holder keeps the output at its reference, and a continuous-time discriminator fires `hit`. On-chip injection and a small test-mode sequencer let a tester characterise every channel with no detector attached.
+
+The analog channel runs from 3.3 V on the kit's sg13_hv devices, rppd and rhigh resistors and cap_cmim capacitors. The sequencer and the `hit` and `inj` logic run from the 1.2 V core supply on the kit's standard cells. The CSA and the pole-zero and gain stage are drawn as one cell, `front_end`.
+
+## Block diagram
+
+```
+ vinj_hi, vinj_lo --[switch]--||-- Cinj                      +--------------- blh <-----------------+
+         inj (1.2 V) --^        |                             v                                      |
+                                v                             |                                      |
+ in (3 pF, 0-20 pA) ---------> csa -----> Cpz, Mpz -----> gain stage -----> RC^2 shaper ---+--> out --+
+                          M1, Cf || Mf   20 x Cf, 20 x Mf   Rd || C2       2 poles, R2/R1  |
+                                                                                           +--> discriminator --> hit (1.2 V)
+                                                                                                      ^ vth
+ tester: clk, rst_n, start, strobe, strobe_count --> sequencer --> inj;   hit --> sequencer --> count, done
+```
+
+## Pins
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| in | inout | 3.3 V | Detector input, DC at the CSA input level (2.62 V at tt) |
+| out | output | 3.3 V | Shaped output, baseline at vbl, positive pulses, drives up to 1 pF |
+| hit | output | 1.2 V | High while out is above vth |
+| vth | input | 3.3 V | Discriminator threshold, absolute |
+| vbl | input | 3.3 V | Baseline reference, 0.8 V |
+| iref | input | 3.3 V | Reference current, 5 uA into the channel |
+| vinj_hi, vinj_lo | input | 3.3 V | Tester levels of the injection step, vinj_hi above vinj_lo |
+| inj | input | 1.2 V | While high, the far plate of Cinj sits at vinj_lo (driven by the sequencer) |
+| vdd, vss | supply | | 3.0 to 3.6 V and ground |
+| vddd | supply | | 1.08 to 1.32 V for the level shifters and the sequencer |
+
+## Operating conditions
+
+| Condition | Min | Typ | Max |
+|---|---|---|---|
+| vdd (V) | 3.0 | 3.3 | 3.6 |
+| vddd (V) | 1.08 | 1.2 | 1.32 |
+| Temperature (C) | -40 | 27 | 85 |
+| Detector capacitance (pF) | | 3 | |
+| Detector leakage (pA) | 0 | | 20 |
+| iref (uA) | | 5 | |
+| vbl (V) | | 0.8 | |
+| Input charge (fC) | 0.25 | | 28 |
+| Sequencer clock (MHz) | | 10 | |
+
+The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, resistors and capacitors wcs) and fast (ff, 3.6 V, 85 C, resistors and capacitors bcs), with vddd at 1.2, 1.08 and 1.32 V.
+
+## Electrical characteristics
+
+Min and max are over the three corners, with 0 and 20 pA where a row has leakage. Every transistor figure is from the extracted front end with the other blocks as schematics: the whole `signoff run signoff/galdre.toml` in `.ci/run` on a clean clone of commit 6f56e67, whose circuits and benches of these rows are those of this release ("CI run" below). Model figures are from the Verilog-A model with the parameters that the `model` bench takes from block simulations at each corner.
+
+| Characteristic | Min | Typ | Max | Limit | Source |
+|---|---|---|---|---|---|
+| Charge gain with 3 pF (mV/fC) | 45.24 (slow) | 49.55 | 54.72 (fast) | 45 to 55 | extracted, CI run, `channel` |
+| Peaking time (us) | 1.630 (fast) | 1.964 | 2.332 (slow) | 1.6 to 2.4 | extracted, CI run, `channel` |
+| INL, 0.25 to 28 fC, 20 pA (% of full scale) | | 0.038 | 0.038 (tt) | 1 | extracted, CI run, `linearity` (ten charges) |
+| INL, 0.25 to 28 fC in 112 steps (% of full scale) | | 0.010 | 0.027 (slow) | | model, `make linearity` |
+| ENC with 3 pF and 20 pA at 85 C (e rms) | 89.4 (fast) | 91.0 | 93.7 (slow) | 150, stretch 100 | extracted, CI run, `noise` (.noise estimate) |
+| Undershoot after 28 fC (% of peak) | | | 0.014 (tt) | 1 | extracted, CI run, `leakage` |
+| Baseline shift, 0 to 20 pA (% of 28 fC peak) | | 0.002 | 0.059 (slow) | 1 | extracted, CI run, `baseline` |
+| Test-mode gain error, 8 mismatch samples (%) | | 0.77 | 0.97 (fast) | 3 | extracted, CI run, `testmode` |
+| Power, idle at 3.3 V (mW) | | 1.86 | | 2.0 | extracted, CI run, `power` |
+| Threshold dispersion, 16 mismatch samples (fC sigma) | | 0.1035 | | 0.1 (stretch) | extracted, CI run, `dispersion`; not met |
+| Phase margin, CSA, with and without detector (deg) | 82.9 (slow) | 84.4 | 85.9 (fast) | 45 | extracted, CI run, `stability` |
+| Phase margin, gain stage (deg) | 98.2 (fast) | 98.6 | 98.7 (slow) | 45 | extracted, CI run, `stability` |
+| Phase margin, worst shaper loop (deg) | 55.2 (fast) | 66.5 | 77.7 (slow) | 45 | extracted, CI run, `stability` |
+| Phase margin, baseline holder (deg) | 89.3 (slow) | 89.5 | 89.8 (fast) | 45 | extracted, CI run, `stability` |
+| Start-up to baseline within 1% (ms) | 8.0 (fast) | 10.3 | 11.4 (slow) | 50 | extracted, CI run, `startup` |
+| Hits of three strobes (10, 1, 10 fC, vth near 4 fC) counted by the sequencer | 2 | 2 | 2 | exactly 2 | extracted, `signoff sim ... function` at tt, slow and fast (d_cosim) |
+| Model against transistors, peak amplitude, worst of 1 to 28 fC (%) | 0.39 (slow) | 0.50 | 0.69 (fast) | 2 | model and extracted, the `model` bench runs of `make linearity` |
+| Discriminator hysteresis (mV) | 4.13 (slow) | 5.27 | 6.13 (fast) | | schematic, `model` bench, discriminator deck |
+| Discriminator delay, 50 mV overdrive (ns) | 74.7 (slow) | 81.9 | 88.6 (fast) | | schematic, `model` bench, discriminator deck |
+| Injection capacitance Cinj (fF) | 44.9 (fast) | 49.8 | 54.7 (slow) | | schematic, `model` bench, injection deck |
+| Plate return current after inj falls (nA) | 49.9 (slow) | 50.4 | 50.4 (fast) | | schematic, `model` bench, injection deck |
+
+The ENC is estimated from ngspice's `.noise` of the whole channel, since its devices are silent in a transient. The CI run's tt column of each row is the typical value. The mismatch rows are at tt only.
+
+## Plots
+
+Output pulses at 1, 5, 10, 20 and 28 fC with 3 pF and 20 pA, extracted front end at tt (the transistor side of `signoff sim signoff/galdre.toml model --corner tt`):
+
+![Pulses](pulses.png)
+
+INL of the model at the three corners, 112 charges from 0.25 to 28 fC (`make linearity`):
+
+![INL](inl.png)
+
+Output noise density at fast and 85 C with 3 pF and 20 pA, extracted front end (`signoff sim signoff/galdre.toml noise --corner fast`):
+
+![Noise](noise.png)
+
+S-curve of the model with the sequencer in d_cosim at tt, 40 strobes of 4 fC a point, with the model's input noise sized from the ENC of the noise deck at 27 C (`signoff sim signoff/galdre.toml sequencer --corner tt`):
+
+![S-curve](scurve.png)
+
+Simulated line spectrum of 241Am, 57Co and 137Cs from the model's response at tt and the ENC at fast and 85 C (`python3 -m galdre.spectrum` through doc/plots.py):
+
+![Spectrum](spectrum.png)
+
+## Test-mode sequencer
+
+The sequencer (rtl/sequencer.sv) passes `strobe_count` tester strobes to `inj` and counts the rising edges of `hit` while its window is open. Its inputs pass through two-flop synchronisers, and `inj` is a register output that follows the synchronised strobe for its full length.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | input | 1 | 10 MHz tester clock |
+| rst_n | input | 1 | Asynchronous reset, active low, released through two flops |
+| start | input | 1 | A rising edge while idle or done begins a run; ignored during a run |
+| strobe | input | 1 | Tester strobe, asynchronous |
+| strobe_count | input | 10 | Strobes to pass, sampled at start |
+| hit | input | 1 | Discriminator output, asynchronous |
+| inj | output | 1 | High while a passed strobe is high |
+| count | output | 10 | Hit edges in the window, saturating at 1023, held once done is high |
+| done | output | 1 | Low from start until the window closes |
+
+| Timing | Value |
+|---|---|
+| Input synchroniser latency | 2 to 3 clocks |
+| Window close after the last inj rise, at least | 50 clocks (5 us) |
+| Window close after the last inj fall, at least | 500 clocks (50 us) |
+| Window close | the later of the two |
+| Start after reset release or after done, at least | 3 clocks |
+| First strobe after start, at least | 1 us |
+
+The 5 us wait covers the slow corner's peak 2.34 us after `inj` rises, with the comparator and synchroniser delay. The 50 us wait covers the plate's return after `inj` falls, which is within 1 mV of vinj_hi 39.4 us after a 28 fC step at every corner, so a tester that changes vinj_lo on `done` moves no charge. The sequencer bench checks these with directed runs, a reset test in Icarus, and a threshold scan around the model (`sequencer` row). The tester procedure (tester_procedure.md) gives the rules for strobe length and period.
+
+The stock OpenROAD flow routes the sequencer on the kit's standard cells (flow/run.sh, `CORNERS = slow fast`, 5% derate in the SDC): 343 cells, a worst setup slack of 78.88 ns and a worst hold slack of 0.113 ns over the slow and fast corners at 10 MHz, and no routing violation (`signoff sim signoff/galdre.toml flow --corner tt`, with NUM_CORES = 2).
+
+## Model
+
+model/channel.va describes the channel by its equations, in continuous time only, with the channel's ports. Its parameters at each corner come from block decks in benches/model, run by the `model` bench at that corner: the extracted front end with the shaper as its load, the shaper with the channel's loads, the holder, the discriminator and the injection. None is taken from the channel's own pulses. The table gives them as the `make linearity` runs of the `model` bench found them.
+
+| Parameter | Unit | tt | slow | fast |
+|---|---|---|---|---|
+| Cf | fF | 228.6 | 250.5 | 206.7 |
+| Cin | pF | 1.489 | 1.502 | 1.495 |
+| CSA open-loop gain | | 7986 | 8747 | 5434 |
+| CSA output conductance | uS | 0.583 | 0.587 | 0.782 |
+| CSA output capacitance | pF | 1.502 | 1.500 | 1.459 |
+| Mf current at the operating point, drain far off | pA | 21.1 | 22.8 | 21.1 |
+| Mf slope factor | | 1.572 | 1.550 | 1.616 |
+| Cpz | pF | 4.501 | 4.912 | 4.063 |
+| Rd | MOhm | 1.210 | 1.325 | 1.103 |
+| C2 | pF | 0.677 | 0.752 | 0.598 |
+| Gain-stage open-loop gain | | 2257 | 3031 | 1658 |
+| Shaper gain R2/R1 | | 7.330 | 7.330 | 7.329 |
+| Shaper pole frequency | krad/s | 1007 | 845 | 1223 |
+| Shaper Q | | 0.497 | 0.498 | 0.496 |
+| Shaper third pole | ns | 16.4 | 14.7 | 18.5 |
+| Holder rate | uA/(V s) | 31.0 | 39.7 | 27.5 |
+| Holder range | nA | 10.57 | 10.44 | 10.74 |
+| Holder input swing | mV | 67.1 | 53.6 | 76.9 |
+| Discriminator hysteresis | mV | 5.27 | 4.13 | 6.13 |
+| Discriminator delay, 50 mV overdrive | ns | 81.9 | 74.7 | 88.6 |
+| Cinj | fF | 49.8 | 54.7 | 44.9 |
+| Plate capacitance | pF | 2.98 | 3.28 | 2.68 |
+| Plate return current | nA | 50.4 | 49.9 | 50.4 |
+
+C2 and Rd are the model's effective elements from a fit of the front end's charge transfer between 2 kHz and 3 MHz (worst residual 2.2 to 2.8%), so they carry the extraction's parasitics. The CSA's upper limit is fitted with Mf and the Mpz taken out of its DC sweep and lies beyond the sweep at tt and fast; the channel's range at 28 fC is set elsewhere.
+
+## Area and layout
+
+The drawn `front_end` is 201.5 um by 143.4 um, 28899 um2 (`signoff run signoff/front_end.toml`). It passes DRC, LVS and extraction there. The whole channel holds 0.131 mm2 of devices, summed from the netlists.
+
+![Layout of front_end](front_end_layout.png)
+
+## Rows not met
+
+- Threshold dispersion, stretch row: 0.1035 fC sigma over 16 mismatch samples with the extracted front end, against 0.1 (0.065 fC on the schematic with the same seed). The cause of the larger extracted figure was not found.
+- At the crossings of passives against transistors, outside CI (`make crossings`): the peaking time is 1.583 us at ss, -40 C and 3.0 V with bcs passives (limit 1.6), and the gain is 55.05 and 44.98 mV/fC at the two passive crossings (limits 55 and 45). The kit's passives alone fill both windows (design notes, R13). The CSA block testbench gives no figure at ss, -40 C and 3.0 V.
