@@ -271,23 +271,23 @@ def discriminator_parameters(folder):
 
 
 def injection_parameters(folder):
+    edge = measure.read_table(folder / "injection_edge.txt")
     table = measure.read_table(folder / "injection_step.txt")
     time, plate = table["time"], table["v(xinj.plate)"]
     step = 0.2
     # The return source stays on while inj is high, so its steady current through the
     # switch is taken off the charge that vinj_lo delivers.
-    during = (time > 4.9e-6) & (time < 5.9e-6)
+    during = (edge["time"] > 4.9e-6) & (edge["time"] < 5.9e-6)
     steady = (time > 13e-6) & (time < 14.9e-6)
-    width = time[during][-1] - time[during][0]
-    charge_in = abs(np.trapezoid(table["i(vin)"][during], time[during]))
+    charge_in = abs(np.trapezoid(edge["i(vin)"][during], edge["time"][during]))
     held = float(np.mean(table["i(vlo)"][steady]))
-    charge_lo = abs(np.trapezoid(table["i(vlo)"][during] - held, time[during]))
+    charge_lo = abs(np.trapezoid(edge["i(vlo)"][during] - held, edge["time"][during]))
     cinj = charge_in / step
     total = charge_lo / step
-    fall = (time > 5e-6) & (time < 6e-6)
-    settled = plate[fall]
-    low_cross = time[fall][np.argmax(settled < 1.2 + 0.9 * step)]
-    high_cross = time[fall][np.argmax(settled < 1.2 + 0.1 * step)]
+    fall = (edge["time"] > 5e-6) & (edge["time"] < 6e-6)
+    settled = edge["v(xinj.plate)"][fall]
+    low_cross = edge["time"][fall][np.argmax(settled < 1.2 + 0.9 * step)]
+    high_cross = edge["time"][fall][np.argmax(settled < 1.2 + 0.1 * step)]
     if not high_cross > low_cross:
         raise MeasurementError("injection plate does not fall to vinj_lo")
     gon = total / ((high_cross - low_cross) / np.log(9))

@@ -18,13 +18,13 @@ ELECTRON = 1.602176634e-19
 STEP = 0.08                      # V of injection step, about 3.7 fC
 STROBE_HIGH = 5e-6
 STROBE_PERIOD = 30e-6
-STROBES = 40
-POINT_PERIOD = 1.32e-3
+STROBES = 16
+POINT_PERIOD = 0.57e-3
 FIRST_START = 10.037e-6
 # A first run of many strobes settles the holder, which drifts by a few mV under a
 # strobe train, before the counted points begin.
-SETTLE_STROBES = 200
-SETTLE_PERIOD = 6.1e-3
+SETTLE_STROBES = 150
+SETTLE_PERIOD = 4.6e-3
 NOISE_STEP = 50e-9
 SEED = 11
 # thresholds about the settling run's estimate of the 50% point, in units of the expected
@@ -86,7 +86,12 @@ def impulse_energy(folder, header, params):
 
 def noise_enc(folder, includes):
     """ENC of the noise deck at the bench's corner, through the bench's own post-processing."""
+    # only the spectrum and the pulse: the per-device summary is not needed here
     deck = model_bench.compose(BENCHES / "noise.sp", includes)
+    for line in ("noise v(out) isignal dec 20 10 100meg 1000\n", "setplot noise4\n", "print all > noise_contrib.txt\n"):
+        if line not in deck:
+            raise MeasurementError(f"the noise deck has no line {line.strip()}")
+        deck = deck.replace(line, "")
     model_bench.run(folder, "noise", deck)
     return post.noise(folder)["enc_e"]
 
@@ -122,17 +127,23 @@ def write_sources(folder, settle_level, thresholds):
     return starts, strobes
 
 
-def counts_at_done(table, points):
-    """The count at each rise of done, one for each run."""
+def counts_at_done(table, starts, misses):
+    """The count one clock after the first rise of done within each run, or -1 where done
+    never rose; a missing or extra done is a miss."""
     time, done = table["time"], table["v(done)"]
     vddd = float(np.mean(table["v(vddd)"]))
     high = done > 0.5 * vddd
-    rises = np.flatnonzero(~high[:-1] & high[1:]) + 1
-    if rises.size != points:
-        raise MeasurementError(f"done rose {rises.size} times for {points} runs")
+    rises = time[np.flatnonzero(~high[:-1] & high[1:]) + 1]
+    ends = np.append(starts[1:], np.inf)
     counts = []
-    for index in rises:
-        sample = min(index + 5, time.size - 1)
+    for start, end in zip(starts, ends):
+        inside = rises[(rises > start) & (rises < end)]
+        if inside.size != 1:
+            misses.append(f"done rose {inside.size} times in the run at {1e6 * start:.1f} us")
+        if inside.size == 0:
+            counts.append(-1)
+            continue
+        sample = min(np.searchsorted(time, inside[0] + 100e-9), time.size - 1)
         value = 0
         for bit in range(COUNT_BITS):
             value += (table[f"v(c{bit})"][sample] > 0.5 * vddd) << bit
@@ -140,7 +151,7 @@ def counts_at_done(table, points):
     return np.array(counts)
 
 
-def pulse_levels(table, starts, strobes, delay, last=None):
+def pulse_levels(table, starts, strobes, delay, misses, last=None):
     """Mean of out at the noiseless peak time after each inj rise, for each run, or over
     its last strobes only. The noise averages out there, and the holder's slow drift
     over the scan shows in it."""
@@ -153,8 +164,11 @@ def pulse_levels(table, starts, strobes, delay, last=None):
     for start, end, expected in zip(starts, ends, strobes):
         inside = rises[(rises > start) & (rises < end)]
         if inside.size != expected:
-            raise MeasurementError(f"the run at {1e6 * start:.1f} us passed {inside.size} strobes, not {expected}")
-        levels.append(float(np.mean(np.interp(inside[-(last or expected):] + delay, time, out))))
+            misses.append(f"the run at {1e6 * start:.1f} us passed {inside.size} strobes to inj, not {expected}")
+        if inside.size == 0:
+            levels.append(np.nan)
+            continue
+        levels.append(float(np.mean(np.interp(inside[-(last or inside.size):] + delay, time, out))))
     return np.array(levels)
 
 
@@ -164,12 +178,18 @@ def scan_checks(relative, counts, trip, sigma_expected):
     misses, figures = [], {}
     offsets = (np.asarray(relative) + trip) / sigma_expected
     below, above = offsets < -FAR, offsets > FAR
+    if not np.all(np.isfinite(offsets)):
+        misses.append("a point of the scan passed no strobe")
+        return misses, figures
     if not np.any(below) or not np.any(above):
-        raise MeasurementError("the scan has no point far below or far above the threshold")
+        misses.append("the scan has no point far below or far above the threshold")
     if np.any(counts[below] != STROBES):
         misses.append(f"far below the threshold the count is {counts[below].tolist()}, not {STROBES}")
     if np.any(counts[above] != 0):
         misses.append(f"far above the threshold the count is {counts[above].tolist()}, not 0")
+    if np.any((counts < 0) | (counts > STROBES)):
+        misses.append(f"counts {counts.tolist()} lie outside 0 to {STROBES}, so the S-curve is not fitted")
+        return misses, figures
     rises = scurve.monotonic_within_noise(relative, counts, STROBES)
     if rises:
         misses.append(f"the S-curve rises {rises} times beyond its noise")
@@ -218,22 +238,21 @@ def run_scan(folder, header, netlist, temp):
         deck = deck.replace("sequencer_scurve.txt", f"{name}.txt")
         model_bench.run(folder, name, deck)
         table = measure.read_table(folder / f"{name}.txt")
-        return counts_at_done(table, len(starts)), pulse_levels(table, starts, strobes, delay, last)
+        return (counts_at_done(table, starts, run_misses),
+                pulse_levels(table, starts, strobes, delay, run_misses, last))
 
     # The holder settles a few mV higher under a strobe train than after one pulse, so a
     # first run finds the settled pulse height, and the points are placed about it. Each
-    # point is then judged against the pulses that it saw.
+    # point is then judged against the pulses that it saw. The shim's time goes wrong
+    # after about 15 ms of co-simulation ("XSPICE time is behind vtime", then timestep too
+    # small), so the scan, its own settling train and ten points, stays near 10 ms.
+    run_misses = []
     settle_counts, settle_levels = scan("settle", np.array([]), last=SETTLE_STROBES // 4)
     settled = settle_levels[0]
     thresholds = settled - trip + sigma_out * np.array(OFFSETS)
-    # The shim's time goes wrong after about 15 ms of co-simulation ("XSPICE time is
-    # behind vtime", then timestep too small), so the points run in two transients of
-    # 12.7 ms, each after its own settling train, with alternate points in each.
-    settle_runs, counts, levels = [], np.zeros(len(OFFSETS), dtype=int), np.zeros(len(OFFSETS))
-    for half, name in ((slice(0, None, 2), "scurve_a"), (slice(1, None, 2), "scurve_b")):
-        part_counts, part_levels = scan(name, thresholds[half])
-        settle_runs.append(part_counts[0])
-        counts[half], levels[half] = part_counts[1:], part_levels[1:]
+    counts, levels = scan("scurve", thresholds)
+    settle_runs = [settle_counts[0], counts[0]]
+    counts, levels = counts[1:], levels[1:]
     relative = thresholds - levels
     with open(folder / "scurve_absolute.txt", "w") as handle:
         handle.write("vth_v count strobes peak_v\n")
@@ -245,12 +264,13 @@ def run_scan(folder, header, netlist, temp):
         for level, count in zip(relative, counts):
             handle.write(f"{level:.7f} {count} {STROBES}\n")
     misses, figures = scan_checks(relative, counts, trip, sigma_out)
-    for count in [settle_counts[0]] + settle_runs:
+    misses = run_misses + misses
+    for count in settle_runs:
         if count != SETTLE_STROBES:
             misses.append(f"a settling run far below the threshold counted {count} of {SETTLE_STROBES}")
     figures.update(scurve_enc_e=enc, scurve_amplitude_v=amplitude,
                    scurve_train_shift_mv=1e3 * (settled - peak),
-                   scurve_drift_mv=1e3 * (levels.max() - levels.min()))
+                   scurve_drift_mv=1e3 * (np.nanmax(levels) - np.nanmin(levels)))
     return misses, figures
 
 

@@ -23,7 +23,11 @@ set wr_vecnames
 set wr_singlescale
 optran 1 1 1 10u 50m 0
 echo "galdre: long transient operating point"
-tran 1n 40u 0 2n
+* The step's charge passes in tens of nanoseconds, so the first microseconds run at a
+* 2 ns ceiling; the slow return needs none.
+tran 1n 7u 0 2n
+wrdata injection_edge.txt i(vin) i(vlo) v(xinj.plate) v(inj)
+tran 10n 40u 0 20n
 wrdata injection_step.txt i(vin) i(vlo) v(xinj.plate) v(inj)
 .endc
 .end

@@ -240,3 +240,7 @@ Failures met while building them:
 - **Scan record of 460 MB.** Every time point of a 13 ms co-simulation was written. The scan now writes its vectors on a 100 ns grid.
 - **The INL record showed a step at 10.54 fC.** The model's gain at tt jumped by 0.13% between 10.53 and 10.54 fC (make linearity). The 10 ns input pulse with 1 ns edges is integrated at the bench's 20 ns step ceiling to about 0.1%, and the error changes where the step sequence does: with 5 ns edges at the same ceiling the gain read 0.5% higher, and with a 0.5 ns ceiling both pulses agree to 0.01% (model deck of the make linearity run at tt, each). The record now runs at a 0.5 ns ceiling. The channel benches keep their 1 ns edges at 20 ns. On the transistors these read the gain 0.34% below a pulse with 5 ns edges at the same ceiling (transistor deck of sim model, tt, both shapes); for the model the 5 ns edges were the less accurate ones, and the transistors were not run at the fine ceiling, so their own error at 20 ns is known only to be of that order.
 
+
+## CI time and state after the model and the sequencer
+
+`.ci/run` on a clean clone of commit 73a33d5 with an empty HOME took 35 min 25 s on 8 cores, with other simulations running beside it for its first 10 minutes, which is over the 30 minutes that CI aims at. `signoff run signoff/front_end.toml` ended SIGNOFF PASS. `signoff run signoff/galdre.toml` passed all 20 rows of its spec stage, the model agreement, the sequencer bench and the three flow rows among them, in 1539 s, and both circuit faults were caught, but it ended SIGNOFF FAIL: on the copy with the extra-strobe fault the sequencer bench stopped with an error ("the run at 10.0 us passed 201 strobes, not 200") instead of counting a miss, so that fault was not judged. The sequencer bench, started late in the spec stage, took 549 s and was its last run. After that run the bench counts every wrong strobe count, missing `done` or unfittable curve as a miss, and the scan was cut to one settling train of 150 strobes and ten points of 16 strobes in one transient, with cheaper noise and injection decks. These changes have not yet been through a CI run.
