@@ -95,6 +95,14 @@ module sequencer_reset_tb;
         #(number * PERIOD);
     endtask
 
+    // every input but rst_n to a random level, unknown allowed
+    task automatic scramble_inputs();
+        start = random_bit(1);
+        strobe = random_bit(1);
+        hit = random_bit(1);
+        strobe_count = random_count(1);
+    endtask
+
     // RESET TRIALS
     // Each trial scrambles every input, rst_n included, and then asserts reset with the
     // other inputs still random or unknown. After release start is held at one level, so
@@ -105,10 +113,7 @@ module sequencer_reset_tb;
         repeat (20 + $unsigned($random(seed)) % 30) begin
             #(random_delay());
             rst_n = random_bit(1);
-            start = random_bit(1);
-            strobe = random_bit(1);
-            hit = random_bit(1);
-            strobe_count = random_count(1);
+            scramble_inputs();
         end
 
         #(random_delay());
@@ -118,10 +123,7 @@ module sequencer_reset_tb;
 
         repeat (3 + $unsigned($random(seed)) % 10) begin
             #(random_delay());
-            start = random_bit(1);
-            strobe = random_bit(1);
-            hit = random_bit(1);
-            strobe_count = random_count(1);
+            scramble_inputs();
             if (!at_reset_values()) reset_failures++;
         end
 

@@ -30,8 +30,7 @@ def record(folder):
     work.mkdir(exist_ok=True)
     osdi = model_bench.compile_model(work)
     model_bench.write_spiceinit(work, [osdi])
-    (work / "channel_instance.sp").write_text(
-        model_bench.model_card(params) + "nchannel in out hit vth vbl iref vinj_hi vinj_lo inj vdd vddd 0 galdre\n")
+    model_bench.write_model_instance(work, params)
     deck = model_bench.compose(model_bench.DECKS / "pulses.sp", [folder / "header.spice"])
     listed = " ".join(f"{charge:g}" for charge in CHARGES_FC)
     deck = deck.replace("foreach charge 1 5 10 20 28", f"foreach charge {listed}")
@@ -40,13 +39,8 @@ def record(folder):
     # tt), which shows as a step in the record. A 0.5 ns ceiling removes it.
     deck = deck.replace("  tran 20n 12u", "  tran 20n 12u 0 0.5n")
     model_bench.run(work, "linearity", deck.replace("wrdata pulse_", "wrdata record_"))
-    amplitudes = []
-    for charge in CHARGES_FC:
-        table = measure.read_table(work / f"record_{charge:g}")
-        time, out = table["time"], table["v(out)"]
-        base = measure.baseline(time, out, model_bench.PULSE_START - 2e-6, model_bench.PULSE_START - 0.05e-6)
-        amplitudes.append(measure.peak(time, out, model_bench.PULSE_START, model_bench.PULSE_START + 7e-6)[1] - base)
-    return CHARGES_FC.copy(), np.array(amplitudes)
+    amplitudes = model_bench.peaks(work, "record_", CHARGES_FC)
+    return CHARGES_FC.copy(), amplitudes
 
 
 def inl_curve(charges, amplitudes):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from galdre import measure, model_fit
+from galdre import measure, model_fit, post
 from galdre.measure import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -124,25 +124,13 @@ def read_ac(path):
 
 def read_sweeps(folder, names):
     """Sweeps that run outwards from one point, joined in order of their first column."""
-    parts = [read_dc(folder / name) for name in names]
+    parts = [measure.read_table(folder / name) for name in names]
     keys = list(parts[0])
     if any(list(part) != keys for part in parts):
         raise MeasurementError(f"{folder}: sweeps {', '.join(names)} hold different vectors")
     joined = {key: np.concatenate([part[key] for part in parts]) for key in keys}
     order = np.argsort(joined[keys[0]], kind="stable")
     return {key: value[order] for key, value in joined.items()}
-
-
-def read_dc(path):
-    path = Path(path)
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()] if path.is_file() else []
-    if len(lines) < 4:
-        raise MeasurementError(f"{path}: no DC sweep")
-    names = lines[0]
-    data = np.array([[float(field) for field in fields] for fields in lines[1:]])
-    if data.shape[1] != len(names) or not np.all(np.isfinite(data)):
-        raise MeasurementError(f"{path}: garbled DC sweep")
-    return {name: data[:, index] for index, name in enumerate(names)}
 
 
 # BLOCK SIMULATIONS
@@ -243,7 +231,7 @@ def holder_parameters(folder):
     band = (freq >= 1.0) & (freq <= 30.0)
     admittance = -vectors["i(vpz)"][band] / vectors["v(out)"][band]
     rate = np.median(np.abs(admittance) * 2 * np.pi * freq[band])
-    curve = read_dc(folder / "holder_curve.txt")
+    curve = measure.read_table(folder / "holder_curve.txt")
     current = -curve["i(vpz)"]
     sink, source = current.max(), -current.min()
     if not (sink > 0 and source > 0 and rate > 0):
@@ -329,14 +317,14 @@ def compile_model(folder):
     return osdi
 
 
-def peaks(folder, prefix):
-    amplitudes = []
-    for charge in CHARGES_FC:
-        table = measure.read_table(folder / f"{prefix}{charge}")
-        time, out = table["time"], table["v(out)"]
-        base = measure.baseline(time, out, PULSE_START - 2e-6, PULSE_START - 0.05e-6)
-        amplitudes.append(measure.peak(time, out, PULSE_START, PULSE_START + 7e-6)[1] - base)
-    return np.array(amplitudes)
+def write_model_instance(folder, params):
+    """The model in place of the channel, for the decks that include channel_instance.sp."""
+    (folder / "channel_instance.sp").write_text(
+        model_card(params) + "nchannel in out hit vth vbl iref vinj_hi vinj_lo inj vdd vddd 0 galdre\n")
+
+
+def peaks(folder, prefix, charges=CHARGES_FC):
+    return np.array([post.pulse(measure.read_table(folder / f"{prefix}{charge:g}"))[2] for charge in charges])
 
 
 def agreement(model, transistors):
@@ -366,8 +354,7 @@ def main():
                compose(DECKS / "pulses.sp", includes).replace("wrdata pulse_", "wrdata transistor_"))
 
     # model: its own deck, with only the model's card
-    (folder / "channel_instance.sp").write_text(
-        model_card(params) + "nchannel in out hit vth vbl iref vinj_hi vinj_lo inj vdd vddd 0 galdre\n")
+    write_model_instance(folder, params)
     run(folder, "model", compose(DECKS / "pulses.sp", [header]).replace("wrdata pulse_", "wrdata model_"))
 
     transistor_peaks = peaks(folder, "transistor_")

@@ -15,7 +15,7 @@ import sys
 from pathlib import Path
 
 from galdre import measure
-from galdre.post import ELECTRON, _pulse
+from galdre.post import ELECTRON, pulse
 
 
 EXTRACTED_CELLS = {
@@ -165,7 +165,7 @@ def contributors(folder):
     netlist = folder / "cells.spice"
     if netlist.is_file():
         devices = group_extracted(devices, netlist.read_text())
-    amplitude = _pulse(measure.read_table(folder / "noise_pulse.txt"))[2]
+    amplitude = pulse(measure.read_table(folder / "noise_pulse.txt"))[2]
     if amplitude <= 0:
         raise measure.MeasurementError("the 10 fC pulse of the noise bench has no positive amplitude")
     volts_per_electron = amplitude / 10e-15 * ELECTRON

@@ -22,7 +22,7 @@ PULSE_START = 5e-6
 BASELINE_WINDOW = (3e-6, 4.95e-6)
 
 
-def _pulse(table, start=PULSE_START, stop=None, window=None):
+def pulse(table, start=PULSE_START, stop=None, window=None):
     """Baseline, peak time and amplitude of one pulse on v(out)."""
     time, out = table["time"], table["v(out)"]
     window = window or (start - 2e-6, start - 0.05e-6)
@@ -57,7 +57,7 @@ def function(folder):
 
 def channel(folder):
     table = measure.read_table(folder / "channel.txt")
-    base, _, amplitude = _pulse(table)
+    base, _, amplitude = pulse(table)
     peaking = measure.peaking_time(table["time"], table["v(out)"], PULSE_START, PULSE_START + 7e-6)
     return {
         "baseline_v": base,
@@ -72,7 +72,7 @@ LINEARITY_CHARGES_FC = (0.25, 0.5, 1, 2, 4, 7, 10, 14, 20, 28)
 def linearity(folder):
     amplitudes = []
     for charge in LINEARITY_CHARGES_FC:
-        amplitudes.append(_pulse(measure.read_table(folder / f"linearity_{charge:g}"))[2])
+        amplitudes.append(pulse(measure.read_table(folder / f"linearity_{charge:g}"))[2])
     slope = np.polyfit(LINEARITY_CHARGES_FC, amplitudes, 1)[0]
     full = measure.read_table(folder / f"linearity_{FULL_SCALE_FC:g}")
     csa = full["v(xchannel.csaout)"]
@@ -87,7 +87,7 @@ def linearity(folder):
 
 
 def noise(folder):
-    base, _, amplitude = _pulse(measure.read_table(folder / "noise_pulse.txt"))
+    base, _, amplitude = pulse(measure.read_table(folder / "noise_pulse.txt"))
     spectrum = measure.read_table(folder / "noise_spectrum.txt")
     frequency, density = spectrum["frequency"], spectrum["onoise_spectrum"]
     if np.any(np.diff(frequency) <= 0) or frequency.size < 10:
@@ -99,7 +99,7 @@ def noise(folder):
 
 def leakage(folder):
     table = measure.read_table(folder / "leakage.txt")
-    base, t_peak, amplitude = _pulse(table)
+    base, t_peak, amplitude = pulse(table)
     after = (table["time"], table["v(out)"], base, amplitude, t_peak + 8e-6, table["time"][-1])
     return {
         "undershoot_pct": 100 * measure.undershoot(*after),
@@ -111,7 +111,7 @@ def leakage(folder):
 def baseline(folder):
     quiet = measure.read_table(folder / "baseline_0.txt")
     leaky = measure.read_table(folder / "baseline_2e-11.txt")
-    base0, _, full_scale = _pulse(quiet, start=10e-6, window=(5e-6, 9.9e-6))
+    base0, _, full_scale = pulse(quiet, start=10e-6, window=(5e-6, 9.9e-6))
     base20 = measure.baseline(leaky["time"], leaky["v(out)"], 5e-6, 20e-6)
     return {
         "baseline_0pa_v": base0,
@@ -125,11 +125,11 @@ STROBE_START = 20e-6
 
 def testmode(folder):
     table = measure.read_table(folder / "testmode.txt")
-    gain_detector = _pulse(table)[2] / 10.0
+    gain_detector = pulse(table)[2] / 10.0
     before = (table["time"] > STROBE_START - 2e-6) & (table["time"] < STROBE_START)
     step = float(np.mean(table["v(vinj_hi)"][before] - table["v(vinj_lo)"][before]))
     cinj_ff = float(np.mean(table["v(cinjff)"]))
-    gain_injection = _pulse(table, start=STROBE_START)[2] / (cinj_ff * step)
+    gain_injection = pulse(table, start=STROBE_START)[2] / (cinj_ff * step)
     return {
         "gain_detector_mv_fc": 1000 * gain_detector,
         "gain_testmode_mv_fc": 1000 * gain_injection,
@@ -146,7 +146,7 @@ RAMP_START = 20e-6
 
 def dispersion(folder):
     table = measure.read_table(folder / "dispersion.txt")
-    gain = _pulse(table)[2] / 10.0
+    gain = pulse(table)[2] / 10.0
     ramp = table["time"] >= RAMP_START
     vddd = table["v(vddd)"].mean()
     high = table["v(hit)"][ramp] > 0.5 * vddd

@@ -35,12 +35,7 @@ COUNT_BITS = 10
 
 
 # MODEL RUNS
-def write_instance(folder, params):
-    (folder / "channel_instance.sp").write_text(
-        model_bench.model_card(params) + "nchannel in out hit vth vbl iref vinj_hi vinj_lo inj vdd vddd 0 galdre\n")
-
-
-def trips(folder, header, level, params):
+def trips(folder, header, level):
     """True when the noiseless model fires on one injection with vth at level."""
     deck = model_bench.compose(BENCHES / "sequencer_threshold.sp", [header],
                                {"step": STEP, "strobe_high": STROBE_HIGH, "vth_level": level})
@@ -50,36 +45,34 @@ def trips(folder, header, level, params):
     return bool(np.any(table["v(hit)"] > 0.5 * vddd)), table
 
 
-def predicted_trip(folder, header, params):
+def predicted_trip(folder, header):
     """How far below the noiseless pulse's peak vth must sit for the model to fire, by
     bisection, with the pulse's amplitude and the time from the inj rise to its peak."""
-    _, table = trips(folder, header, 2.5, params)
-    time, out = table["time"], table["v(out)"]
-    base = measure.baseline(time, out, 3e-6, 4.95e-6)
-    peak_time, peak = measure.peak(time, out, 5e-6, 12e-6)
+    _, table = trips(folder, header, 2.5)
+    base, peak_time, amplitude = post.pulse(table)
+    peak = base + amplitude
     low, high = base + 0.5 * (peak - base), peak + 0.01
-    if trips(folder, header, high, params)[0] or not trips(folder, header, low, params)[0]:
+    if trips(folder, header, high)[0] or not trips(folder, header, low)[0]:
         raise MeasurementError("the noiseless model does not bracket its own trip level")
     for _ in range(14):
         middle = 0.5 * (low + high)
-        if trips(folder, header, middle, params)[0]:
+        if trips(folder, header, middle)[0]:
             low = middle
         else:
             high = middle
-    return peak - 0.5 * (low + high), peak - base, peak_time - 5e-6, peak
+    return peak - 0.5 * (low + high), amplitude, peak_time - post.PULSE_START, peak
 
 
-def impulse_energy(folder, header, params):
+def impulse_energy(folder, header):
     """Peak and integral of the square of the model's response to 1 fC at the input, per
     coulomb, for sizing white input noise."""
-    write_instance(folder, params)
     deck = model_bench.compose(model_bench.DECKS / "pulses.sp", [header])
     deck = deck.replace("foreach charge 1 5 10 20 28", "foreach charge 1").replace("wrdata pulse_", "wrdata impulse_")
     model_bench.run(folder, "impulse", deck)
     table = measure.read_table(folder / "impulse_1")
     time, out = table["time"], table["v(out)"]
-    base = measure.baseline(time, out, 3e-6, 4.95e-6)
-    after = time >= 5e-6
+    base = post.pulse(table)[0]
+    after = time >= post.PULSE_START
     response = (out[after] - base) / 1e-15
     return float(np.max(response)), float(np.trapezoid(response ** 2, time[after]))
 
@@ -219,11 +212,11 @@ def run_scan(folder, header, netlist, temp):
     includes = [header, netlist]
     params = model_bench.block_parameters(folder, includes, temp)
     enc = noise_enc(folder, includes)
-    gain, energy = impulse_energy(folder, header, params)
+    model_bench.write_model_instance(folder, params)
+    gain, energy = impulse_energy(folder, header)
     sigma_out = enc * ELECTRON * gain
     noise_sigma = sigma_out / np.sqrt(NOISE_STEP * energy)
-    write_instance(folder, params)
-    trip, amplitude, delay, peak = predicted_trip(folder, header, params)
+    trip, amplitude, delay, peak = predicted_trip(folder, header)
     sequencer_checks.compile_rtl(folder, "sequencer.vvp", [sequencer_checks.RTL])
     settings = {"step": STEP, "noise_step": NOISE_STEP, "noise_sigma": noise_sigma,
                 "strobe_high": STROBE_HIGH, "strobe_period": STROBE_PERIOD}
@@ -294,6 +287,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, MeasurementError, sequencer_checks.SimulationError, KeyError, OSError) as failure:
+    except (SimulationError, MeasurementError, KeyError, OSError) as failure:
         print(f"sequencer bench: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -10,7 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from galdre import measure
+from galdre import measure, model_bench
+from galdre.model_bench import SimulationError
 from galdre.measure import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -41,10 +42,6 @@ LATE_HIT = (4.5e-6, 5.0e-6)
 # Bridged outputs move in 1 ns, so a level between a quarter and three quarters of the
 # supply held longer than this is an unknown from Icarus.
 UNDEFINED_LIMIT = 5e-9
-
-
-class SimulationError(RuntimeError):
-    """A simulation that did not run or left no output."""
 
 
 # WAVEFORMS
@@ -345,11 +342,8 @@ def run_reset_test(folder, rtl=RTL):
 
 def run_deck(deck, folder, log):
     """Run a deck in batch mode with the folder as working directory."""
-    _run([_tool("ngspice"), "-b", str(deck)], folder, log)
-    text = (folder / log).read_text(errors="replace")
-    for line in text.splitlines():
-        if line.lower().startswith("error"):
-            raise SimulationError(f"ngspice: {line.strip()}")
+    _tool("ngspice")
+    model_bench.run(folder, Path(log).stem, Path(deck).read_text())
 
 
 def run_directed(folder, rtl=RTL):

@@ -73,9 +73,7 @@ module galdre_channel(in, out, hit, vth, vbl, iref, vinj_hi, vinj_lo, inj, vdd, 
     parameter real inj_return = 50n from (0:inf);
     parameter real inj_return_knee = 0.05 from (0:inf);
 
-    // SUPPLY
-    parameter real idd = 0 from [0:inf);
-    parameter real iddd = 0 from [0:inf);
+    // REFERENCE
     parameter real riref = 190k from (0:inf);
 
     // Internal states run as currents on a 1 pF scale.
@@ -175,9 +173,7 @@ module galdre_channel(in, out, hit, vth, vbl, iref, vinj_hi, vinj_lo, inj, vdd, 
         drive = tanh(V(vinj_hi, plate) / inj_return_knee);
         I(vinj_hi, plate) <+ (1 - on) * inj_return * drive;
 
-        // SUPPLIES AND REFERENCE
-        I(vdd, vss) <+ idd;
-        I(vddd, vss) <+ iddd;
+        // REFERENCE
         I(iref, vss) <+ V(iref, vss) / riref;
     end
 endmodule

@@ -10,7 +10,8 @@ xbias iref vrefpz vreff vgf nbias pbias vcas ibgain ibshaper ibdisc ibblh ibinj 
 * balance point for the AC run; the transient then opens it and steps out.
 vbl vbl 0 0.8
 vpz pzin 0 dc {vpz_q}
-hsense sense 0 vpz 1e8
+hsense sense 0 vpz 1e8   ; large enough that the balance sits within 10 pA, small enough that a
+*                           railed holder cannot satisfy the loop, so the DC solution is unique
 rservo sense servo 1e9
 cservo servo 0 1
 vstepsource step 0 pwl(0 0 100u 0 101u {blh_step} 3m {blh_step})
@@ -18,7 +19,7 @@ eout out vbl_shift servo 0 1
 vac vbl_shift vstep dc 0 ac 0
 estep2 vstep vbl step 0 1
 xblh out vbl pzin ibblh vdd 0 blh
-cload out 0 1p
+cload out 0 1p       ; the benches' load on out
 
 .nodeset v(nbias)=1.3 v(pbias)={vdd-0.8} v(vcas)=2.1 v(vreff)={vdd-0.7}
 .nodeset v(iref)=0.95 v(xbias.pdiode)={vdd-1.1} v(out)=0.8 v(xblh.vint)=0.8

@@ -12,11 +12,11 @@ vslow slow 0 pwl(0 -15m 5u -15m 65u 15m 75u 15m 135u -15m 140u -15m)
 vfast fast 0 pwl(0 -50m 2u -50m 2.005u 50m 6u 50m 6.005u -50m 10u -50m)
 vselect select 0 1
 bdrive drive 0 v = v(select) < 1.5 ? 1.0 + v(slow) : 1.0 + v(fast)
-rsource drive out 100
+rsource drive out 100    ; about the shaper's output resistance
 
 * DISCRIMINATOR WITH ITS LOAD
 xdisc out vth hit ibdisc vdd vddd 0 discriminator
-chit hit 0 20f
+chit hit 0 20f           ; wire of hit
 
 .nodeset v(iref)=0.95 v(xbias.pdiode)={vdd-1.1}
 

@@ -14,8 +14,8 @@ isignal in 0 dc 0 ac 1
 xfe in csaout csaout pzin gout gout vrefpz vreff vgf nbias pbias vcas ibgain vdd 0 front_end
 xshaper gout out vrefpz vbl ibshaper vdd 0 shaper
 vbl vbl 0 0.8
-cout out 0 1.06p
-cwin in 0 30f
+cout out 0 1.06p     ; the benches' 1 pF and the 60 fF wire of out
+cwin in 0 30f        ; wire loads of the channel, written here and not taken from channel.sp
 cwpz pzin 0 20f
 cwgout gout 0 50f
 
@@ -24,7 +24,7 @@ cwgout gout 0 50f
 eservo servo_in 0 out vbl 1
 rservo servo_in servo 1e9
 cservo servo 0 1
-gservo pzin 0 servo 0 1e-4
+gservo pzin 0 servo 0 1e-4   ; loop gain about 900 through Rd and the shaper
 ipz pzin 0 dc 0
 
 .nodeset v(in)={vdd-0.7} v(csaout)={vdd-0.7} v(nbias)=1.3 v(pbias)={vdd-0.8} v(vcas)=2.1 v(vreff)={vdd-0.7}

@@ -8,12 +8,12 @@ xbias iref vrefpz vreff vgf nbias pbias vcas ibgain ibshaper ibdisc ibblh ibinj 
 
 * TESTER LEVELS AND STROBE
 vhi vinj_hi 0 1.4
-vlo vinj_lo 0 1.2
+vlo vinj_lo 0 1.2      ; a 0.2 V step, 10 fC on the nominal capacitor
 vstrobe inj0 0 pulse(0 {vddd} 5u 5n 5n 10u 100u)
 rstrobe inj0 inj 50
 
 * CSA INPUT AS A DRIVEN VIRTUAL GROUND
-vin in 0 dc {vin_q}
+vin in 0 dc {vin_q}    ; the CSA's virtual ground at its operating level
 xinj in inj vinj_hi vinj_lo ibinj vdd vddd 0 injection
 
 .nodeset v(iref)=0.95 v(xbias.pdiode)={vdd-1.1} v(xinj.plate)=1.4
