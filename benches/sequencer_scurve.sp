@@ -24,7 +24,10 @@ inoise in 0 dc 0 trrandom(2 {noise_step} 0 {noise_sigma} 0)
 cload out 0 1p
 
 * TESTER LOGIC
-vclk clk 0 pulse(0 {vddd} 50n 5n 5n 45n 100n)
+* 10 MHz clock with edges of about 5 ns from a smooth source: a pulse source's four
+* breakpoints a period cost several times the scan's time points. The step ceiling, the
+* noise step, stays below half a period, so the bridge sees every edge.
+bclk clk 0 v = {vddd/2}*(1 - tanh(7*cos(6.283185307e7*time)))
 vreset rst_n 0 pwl(0 0 1.013u 0 1.018u {vddd})
 vstrobe strobe 0 pulse(0 {vddd} 20.031u 5n 5n {strobe_high} {strobe_period})
 

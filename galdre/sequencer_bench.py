@@ -25,7 +25,7 @@ FIRST_START = 10.037e-6
 # strobe train, before the counted points begin.
 SETTLE_STROBES = 150
 SETTLE_PERIOD = 4.6e-3
-NOISE_STEP = 50e-9
+NOISE_STEP = 40e-9              # also the step ceiling, under half a clock period
 SEED = 11
 # thresholds about the settling run's estimate of the 50% point, in units of the expected
 # output noise; the points settle about 1 mV higher than that run's last strobes

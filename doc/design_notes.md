@@ -234,13 +234,15 @@ Failures met while building them:
 - **Injection capacitor read 46.4 fF.** The charge was integrated from the source current sampled at a 20 ns step ceiling, which misses most of a transfer that lasts tens of nanoseconds. At a 2 ns ceiling the same deck gives 49.98 fF, and a lone cap_cmim of 5.72 um by 5.72 um reads 49.99 fF in an AC run (scratch deck at tt).
 - **Block decks lost their operating points at slow.** Each analysis of the front-end deck fell back to the 50 ms transient, and the gain-stage sweep then stopped with "timestep too small" (sim model, slow). Every block deck and the transistor deck now start with an operating-point pass whose node voltages seed the later analyses as nodesets, and each DC sweep starts at the operating point and runs outwards. The slow model bench then ran with no fallback (R28).
 - **Function bench of over 20 CPU minutes.** With the sequencer in `d_cosim` and a 10 MHz pulse source as its clock, the extracted channel at tt had not finished after 20 CPU minutes: the source adds four breakpoints a period. The clock now comes from a smooth source with edges of about 5 ns and no breakpoints, under a step ceiling of 25 ns so that the bridge sees every edge. The same deck then took 3.4 CPU minutes at tt (scratch copy of sim function, tt) (R27).
-- **Time reversal in the Icarus shim.** At fast the function bench stopped on "Error: time reversal (...) in Icarus Shim VPI", four times at the `inj` falls, by up to 0.9 ns (sim function, fast), which voids the run. With its default output delay of 1 ns, `d_cosim` cuts the analog step back to the time of each output change after Icarus has already run to the end of the step. A coarser Verilog time step hides steps back shorter than itself: 10 ns cleared the function bench but lost the threshold scan ("XSPICE time is behind vtime", then "timestep too small"), and 20 ns output edges only moved the error to the rise of `done` (sim function, fast, each). The RTL keeps its 1 ns/1 ps timescale, and `d_cosim` hands its outputs on 30 ns after they change, more than the 25 ns step ceiling, so no step is cut back (sim function, fast, clean). The scan deck uses 100 ns against its 50 ns ceiling.
+- **Time reversal in the Icarus shim.** At fast the function bench stopped on "Error: time reversal (...) in Icarus Shim VPI", four times at the `inj` falls, by up to 0.9 ns (sim function, fast), which voids the run. With its default output delay of 1 ns, `d_cosim` cuts the analog step back to the time of each output change after Icarus has already run to the end of the step. A coarser Verilog time step hides steps back shorter than itself: 10 ns cleared the function bench but lost the threshold scan ("XSPICE time is behind vtime", then "timestep too small"), and 20 ns output edges only moved the error to the rise of `done` (sim function, fast, each). The RTL keeps its 1 ns/1 ps timescale, and `d_cosim` hands its outputs on 30 ns after they change, more than the 25 ns step ceiling, so no step is cut back (sim function, fast, clean). The scan deck uses 100 ns against its 40 ns ceiling.
 - **Co-simulations of more than about 15 ms fail.** A scan of 19 ms failed near 15.6 ms with every output delay and timescale tried, with thousands of "XSPICE time is behind vtime" messages and then "timestep too small", while scans of 13 ms ran clean (sequencer bench at tt). The scan therefore runs its points in two transients of 12.7 ms, each after its own settling train.
-- **S-curve shifted by the holder.** Under a train of 4 fC strobes every 30 us the holder settles with the pulse peak about 5 mV higher than after one pulse, because its input stage saturates on the positive pulse and not on the slower return. The first scan, placed about the single-pulse prediction, counted 19 of 20 at six sigma above it (sequencer bench, first scan). The scan now runs a settling train of 200 strobes first, places its points about the settled pulse height, and judges each point against the pulses it saw. The shift is in the tester procedure.
+- **S-curve shifted by the holder.** Under a train of 4 fC strobes every 30 us the holder settles with the pulse peak about 5 mV higher than after one pulse, because its input stage saturates on the positive pulse and not on the slower return. The first scan, placed about the single-pulse prediction, counted 19 of 20 at six sigma above it (sequencer bench, first scan). The scan now runs a settling train first (150 strobes), places its points about the settled pulse height, and judges each point against the pulses it saw. The shift is in the tester procedure.
 - **Scan record of 460 MB.** Every time point of a 13 ms co-simulation was written. The scan now writes its vectors on a 100 ns grid.
 - **The INL record showed a step at 10.54 fC.** The model's gain at tt jumped by 0.13% between 10.53 and 10.54 fC (make linearity). The 10 ns input pulse with 1 ns edges is integrated at the bench's 20 ns step ceiling to about 0.1%, and the error changes where the step sequence does: with 5 ns edges at the same ceiling the gain read 0.5% higher, and with a 0.5 ns ceiling both pulses agree to 0.01% (model deck of the make linearity run at tt, each). The record now runs at a 0.5 ns ceiling. The channel benches keep their 1 ns edges at 20 ns. On the transistors these read the gain 0.34% below a pulse with 5 ns edges at the same ceiling (transistor deck of sim model, tt, both shapes); for the model the 5 ns edges were the less accurate ones, and the transistors were not run at the fine ceiling, so their own error at 20 ns is known only to be of that order.
 
 
 ## CI time and state after the model and the sequencer
 
-`.ci/run` on a clean clone of commit 73a33d5 with an empty HOME took 35 min 25 s on 8 cores, with other simulations running beside it for its first 10 minutes, which is over the 30 minutes that CI aims at. `signoff run signoff/front_end.toml` ended SIGNOFF PASS. `signoff run signoff/galdre.toml` passed all 20 rows of its spec stage, the model agreement, the sequencer bench and the three flow rows among them, in 1539 s, and both circuit faults were caught, but it ended SIGNOFF FAIL: on the copy with the extra-strobe fault the sequencer bench stopped with an error ("the run at 10.0 us passed 201 strobes, not 200") instead of counting a miss, so that fault was not judged. The sequencer bench, started late in the spec stage, took 549 s and was its last run. After that run the bench counts every wrong strobe count, missing `done` or unfittable curve as a miss, and the scan was cut to one settling train of 150 strobes and ten points of 16 strobes in one transient, with cheaper noise and injection decks. These changes have not yet been through a CI run.
+- `.ci/run` on a clean clone of commit 73a33d5 with an empty HOME took 35 min 25 s on 8 cores, with other simulations beside it for its first 10 minutes. `signoff run signoff/galdre.toml` passed its 20 rows but failed its faults stage: on the copy with the extra-strobe fault the sequencer bench stopped with an error ("the run at 10.0 us passed 201 strobes, not 200") instead of counting a miss. The bench now counts every wrong strobe count, missing `done` or unfittable curve as a miss (22 failures on that copy, `signoff sim` of the sequencer bench on a patched clone), and its scan was cut to one settling train of 150 strobes and ten points of 16 strobes in one transient.
+- `.ci/run` on a clean clone of commit d415692 with an empty HOME took 31 min 11 s with nothing else running. Every row and all four faults passed; the galdre run failed only because its pending list still held the extra-strobe fault, which signoff requires to be removed once nothing fails under it. Its spec stage took 1294 s, with the sequencer bench (328 s, started at 963 s) as its last run, and the faults stage 532 s.
+- The scan's clock now comes from a smooth source under a 40 ns step ceiling instead of a pulse source, as in the function bench, which took the bench from 328 s in that CI to 259 s alone (sim sequencer, tt).

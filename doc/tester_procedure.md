@@ -44,7 +44,7 @@ For each vth setting the tester raises `start`, waits for `done`, reads `count` 
 - A strobe is passed at its full length and never cut short. Strobes shorter than 5 us lose charge, because the plate's return begins when `inj` falls (10 fC reads 1.9% low with a 1 us strobe, schematic test-mode run at tt).
 - The strobe count should be 511 or less. The count saturates at 1023, so with a larger strobe count a channel that fires twice a strobe cannot be told from a clean one.
 
-Under a train of strobes the baseline holder settles a few millivolts away from its idle level, because its input stage saturates on the large positive pulse and not on the slower return. The sequencer bench's model run shows the pulse peak 5 mV higher after 200 strobes of 4 fC at 30 us than after a single pulse. A scan should therefore begin with a settling run of about 200 strobes, and every point of one S-curve should use the same strobe period.
+Under a train of strobes the baseline holder settles a few millivolts away from its idle level, because its input stage saturates on the large positive pulse and not on the slower return. The sequencer bench's model run shows the pulse peak 3.8 mV higher after 150 strobes of 4 fC every 30 us than after a single pulse (sequencer bench at tt). A scan should therefore begin with a settling run of about 200 strobes, and every point of one S-curve should use the same strobe period.
 
 ## The 50% point and the noise
 
