@@ -15,7 +15,7 @@ Galdre is one readout channel for a CdTe pixel spectrometer on IHP SG13G2. It tu
 
 ## Results
 
-Each cell gives the schematic figure, then the extracted one, and where the model gives the figure it comes first (model / schematic / extracted). The model figures are from the `model` bench runs that `make linearity` makes at each corner (build/linearity/run_CORNER), with 3 pF and 20 pA: the gain and peaking time of their 10 fC pulse and the INL of the 112-charge record. The extracted figures are from `.ci/run` on a clean clone of commit 6f56e67, whose `signoff run signoff/galdre.toml` simulates every bench with the drawn front end extracted from its layout and the other blocks from their schematics. The schematic figures are from `signoff sim signoff/galdre.toml` of every bench with `--schematic` and the same benches (run folders build/runs/schematic_final and, for dispersion, startup and stability, build/runs/schematic_final2). Slow is ss, 3.0 V, -40 C with resistors and capacitors wcs; fast is ff, 3.6 V, 85 C with bcs. Rows with leakage give the worse of 0 and 20 pA, the noise rows are at 85 C, and rows with mismatch give the worst of their samples. A dash marks a schematic run without a figure: linearity at slow was stopped after 27 minutes with five of its ten charges run, each of whose operating points had fallen back to the transient, and stability at slow had not finished when this table was written. The extracted figures are the signed-off ones.
+Each cell gives the schematic figure, then the extracted one, and where the model gives the figure it comes first (model / schematic / extracted). The model figures are from the `model` bench runs that `make linearity` made at each corner (build/linearity/run_CORNER, with the bench of commit 73a33d5, whose model agreement the CI run repeats to the last digit), with 3 pF and 20 pA: the gain and peaking time of their 10 fC pulse and the INL of the 112-charge record. The extracted figures, and the model-agreement, sequencer and flow rows, are from `.ci/run` on a clean clone of commit 5fa7296 with an empty HOME (green, 32 min 0 s on 8 cores), whose `signoff run signoff/galdre.toml` simulates every bench with the drawn front end extracted from its layout and the other blocks from their schematics; its figures of the earlier rows are those of the clean-clone run of commit 6f56e67 to the last digit. The schematic figures are from `signoff sim signoff/galdre.toml` of every bench with `--schematic` and the same benches (run folders build/runs/schematic_final and, for dispersion, startup and stability, build/runs/schematic_final2). Slow is ss, 3.0 V, -40 C with resistors and capacitors wcs; fast is ff, 3.6 V, 85 C with bcs. Rows with leakage give the worse of 0 and 20 pA, the noise rows are at 85 C, and rows with mismatch give the worst of their samples. A dash marks a schematic run without a figure: linearity at slow was stopped after 27 minutes with five of its ten charges run, each of whose operating points had fallen back to the transient, and stability at slow had not finished when this table was written. The extracted figures are the signed-off ones.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -41,9 +41,9 @@ Each cell gives the schematic figure, then the extracted one, and where the mode
 | Sequencer flow, worst hold slack at slow and fast with 5% derate (ns) | 0 or more | 0.113 | | | met |
 | Sequencer flow, routing violations | 0 | 0 | | | met |
 
-`signoff run signoff/front_end.toml` checks the drawn front end alone: DRC, LVS and extraction pass, the cell is 28899 um2 (201.5 x 143.4 um), and its charge gain from `in` with 3 pF to the gain-stage output is 23.62, 21.91 and 25.57 mV/fC at tt, slow and fast against 21.1 to 25.8, the channel's window over the shaper's gain at tt. The schematic runs predate the sequencer, so the tester-steps row has no schematic figure, and the model, sequencer and flow rows have none either. The sequencer and flow rows hold at one corner, because the RTL runs in Icarus and the flow times the routed sequencer at the kit's slow and fast Liberty corners itself.
+`signoff run signoff/front_end.toml` checks the drawn front end alone (same CI run): DRC, LVS and extraction pass, the cell is 28899 um2 (201.5 x 143.4 um), and its charge gain from `in` with 3 pF to the gain-stage output is 23.62, 21.91 and 25.57 mV/fC at tt, slow and fast against 21.1 to 25.8, the channel's window over the shaper's gain at tt. The schematic runs predate the sequencer, so the tester-steps row has no schematic figure, and the model, sequencer and flow rows have none either. The sequencer and flow rows hold at one corner, because the RTL runs in Icarus and the flow times the routed sequencer at the kit's slow and fast Liberty corners itself.
 
-Four planted faults are each caught in the faults stage of `.ci/run`: a shaper R2 with one segment left out (gain at slow 44.49 mV/fC, signoff/galdre.toml), the layout's Mf source moved onto the CSA output (LVS, signoff/front_end.toml), the channel's input wire load written as 30 pF instead of 30 fF, which the model's block benches do not see (model agreement), and a sequencer that passes one strobe too many (sequencer bench).
+Four planted faults are each caught in the faults stage of the same `.ci/run`: a shaper R2 with one segment left out (gain at slow 44.49 mV/fC, signoff/galdre.toml), the layout's Mf source moved onto the CSA output (LVS, signoff/front_end.toml), the channel's input wire load written as 30 pF instead of 30 fF, which the model's block benches do not see (model agreement 10.71, 7.60 and 8.67% at tt, slow and fast), and a sequencer that passes one strobe too many (22 sequencer-bench failures). That run took 32 minutes, over the 30 that CI aims at (design notes, CI time).
 
 ![The drawn front end](doc/front_end_layout.png)
 

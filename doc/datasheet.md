@@ -50,7 +50,7 @@ The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, resistors and capacito
 
 ## Electrical characteristics
 
-Min and max are over the three corners, with 0 and 20 pA where a row has leakage. Every transistor figure is from the extracted front end with the other blocks as schematics: the whole `signoff run signoff/galdre.toml` in `.ci/run` on a clean clone of commit 6f56e67, whose circuits and benches of these rows are those of this release ("CI run" below). Model figures are from the Verilog-A model with the parameters that the `model` bench takes from block simulations at each corner.
+Min and max are over the three corners, with 0 and 20 pA where a row has leakage. Every transistor figure is from the extracted front end with the other blocks as schematics: the whole `signoff run signoff/galdre.toml` in `.ci/run` on a clean clone of commit 5fa7296 ("CI run" below). Model figures are from the Verilog-A model with the parameters that the `model` bench takes from block simulations at each corner.
 
 | Characteristic | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|
@@ -69,8 +69,8 @@ Min and max are over the three corners, with 0 and 20 pA where a row has leakage
 | Phase margin, worst shaper loop (deg) | 55.2 (fast) | 66.5 | 77.7 (slow) | 45 | extracted, CI run, `stability` |
 | Phase margin, baseline holder (deg) | 89.3 (slow) | 89.5 | 89.8 (fast) | 45 | extracted, CI run, `stability` |
 | Start-up to baseline within 1% (ms) | 8.0 (fast) | 10.3 | 11.4 (slow) | 50 | extracted, CI run, `startup` |
-| Hits of three strobes (10, 1, 10 fC, vth near 4 fC) counted by the sequencer | 2 | 2 | 2 | exactly 2 | extracted, `signoff sim ... function` at tt, slow and fast (d_cosim) |
-| Model against transistors, peak amplitude, worst of 1 to 28 fC (%) | 0.39 (slow) | 0.50 | 0.69 (fast) | 2 | model and extracted, the `model` bench runs of `make linearity` |
+| Hits of three strobes (10, 1, 10 fC, vth near 4 fC) counted by the sequencer | 2 | 2 | 2 | exactly 2 | extracted, CI run, `function` (d_cosim) |
+| Model against transistors, peak amplitude, worst of 1 to 28 fC (%) | 0.39 (slow) | 0.50 | 0.69 (fast) | 2 | model and extracted, CI run, `model` |
 | Discriminator hysteresis (mV) | 4.13 (slow) | 5.27 | 6.13 (fast) | | schematic, `model` bench, discriminator deck |
 | Discriminator delay, 50 mV overdrive (ns) | 74.7 (slow) | 81.9 | 88.6 (fast) | | schematic, `model` bench, discriminator deck |
 | Injection capacitance Cinj (fF) | 44.9 (fast) | 49.8 | 54.7 (slow) | | schematic, `model` bench, injection deck |
@@ -80,7 +80,7 @@ The ENC is estimated from ngspice's `.noise` of the whole channel, since its dev
 
 ## Plots
 
-Output pulses at 1, 5, 10, 20 and 28 fC with 3 pF and 20 pA, extracted front end at tt (the transistor side of `signoff sim signoff/galdre.toml model --corner tt`):
+Output pulses at 1, 5, 10, 20 and 28 fC with 3 pF and 20 pA, extracted front end at tt (the transistor side of the `model` bench run that `make linearity` made at tt, build/linearity/run_tt):
 
 ![Pulses](pulses.png)
 
@@ -127,7 +127,7 @@ The sequencer (rtl/sequencer.sv) passes `strobe_count` tester strobes to `inj` a
 
 The 5 us wait covers the slow corner's peak 2.34 us after `inj` rises, with the comparator and synchroniser delay. The 50 us wait covers the plate's return after `inj` falls, which is within 1 mV of vinj_hi 39.4 us after a 28 fC step at every corner, so a tester that changes vinj_lo on `done` moves no charge. The sequencer bench checks these with directed runs, a reset test in Icarus, and a threshold scan around the model (`sequencer` row). The tester procedure (tester_procedure.md) gives the rules for strobe length and period.
 
-The stock OpenROAD flow routes the sequencer on the kit's standard cells (flow/run.sh, `CORNERS = slow fast`, 5% derate in the SDC): 343 cells, a worst setup slack of 78.88 ns and a worst hold slack of 0.113 ns over the slow and fast corners at 10 MHz, and no routing violation (`signoff sim signoff/galdre.toml flow --corner tt`, with NUM_CORES = 2).
+The stock OpenROAD flow routes the sequencer on the kit's standard cells (flow/run.sh, `CORNERS = slow fast`, 5% derate in the SDC): 343 cells, a worst setup slack of 78.88 ns and a worst hold slack of 0.113 ns over the slow and fast corners at 10 MHz, and no routing violation (CI run, `flow`, with NUM_CORES = 2).
 
 ## Model
 

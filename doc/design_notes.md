@@ -246,3 +246,5 @@ Failures met while building them:
 - `.ci/run` on a clean clone of commit 73a33d5 with an empty HOME took 35 min 25 s on 8 cores, with other simulations beside it for its first 10 minutes. `signoff run signoff/galdre.toml` passed its 20 rows but failed its faults stage: on the copy with the extra-strobe fault the sequencer bench stopped with an error ("the run at 10.0 us passed 201 strobes, not 200") instead of counting a miss. The bench now counts every wrong strobe count, missing `done` or unfittable curve as a miss (22 failures on that copy, `signoff sim` of the sequencer bench on a patched clone), and its scan was cut to one settling train of 150 strobes and ten points of 16 strobes in one transient.
 - `.ci/run` on a clean clone of commit d415692 with an empty HOME took 31 min 11 s with nothing else running. Every row and all four faults passed; the galdre run failed only because its pending list still held the extra-strobe fault, which signoff requires to be removed once nothing fails under it. Its spec stage took 1294 s, with the sequencer bench (328 s, started at 963 s) as its last run, and the faults stage 532 s.
 - The scan's clock now comes from a smooth source under a 40 ns step ceiling instead of a pulse source, as in the function bench, which took the bench from 328 s in that CI to 259 s alone (sim sequencer, tt).
+- `.ci/run` on a clean clone of commit 5fa7296 with an empty HOME, with nothing else running, was green in 32 min 0 s on 8 cores: SIGNOFF PASS for both configurations, all 20 rows met and all four faults caught. That is over the 30 minutes that CI aims at. Its spec stage took 1290 s and its faults stage 580 s. signoff divides the cores among the faults, two each for three faults, so the model fault's three corners run two at a time: tt (216 s) and then fast (310 s) in the last CI but one. Cutting this further was not tried.
+
