@@ -7,25 +7,27 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CROSSINGS := ss_cold_3v0,ss_cold_3v6,ff_hot_3v0,ff_hot_3v6_rc_wcs,ss_cold_3v0_rc_bcs
 CROSSING_CONFIGS := benches/crossings.toml spice/tb/crossings.toml
 CROSSING_JOBS ?= 2
+LEAVES := front_end
+GDS := $(LEAVES:%=build/layout/%.gds)
 
 .PHONY: function test signoff bench crossings layout layout-png model sequencer linearity flow clean
 
 # main job: three tester steps through the injection capacitor, at typical
-function: $(VENV)/stamp sequencer
+function: $(VENV)/stamp layout sequencer
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) function --corner $(CORNER)
 
 test: $(VENV)/stamp
 	$(VENV)/bin/python -m pytest -q
 
 # one bench at one corner, for example: make bench BENCH=channel CORNER=slow
-bench: $(VENV)/stamp
+bench: $(VENV)/stamp layout model sequencer
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 signoff: $(VENV)/stamp layout model sequencer
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $(CONFIG)
 
 # every channel and block bench once at each crossing corner, CROSSING_JOBS runs at a time, into doc/crossings.md
-crossings: $(VENV)/stamp
+crossings: $(VENV)/stamp layout model sequencer
 	rm -rf build/crossings
 	mkdir -p build/crossings
 	$(VENV)/bin/python -m galdre.crossings commands $(CROSSING_CONFIGS) --corners $(CROSSINGS) > build/crossings/commands
@@ -51,7 +53,7 @@ flow:
 
 # the model's full linearity record at each corner, from a model bench run there, and its plot
 LINEARITY_CORNERS := tt slow fast
-linearity: $(VENV)/stamp model
+linearity: $(VENV)/stamp layout model
 	rm -rf build/linearity
 	mkdir -p build/linearity
 	for corner in $(LINEARITY_CORNERS); do \
@@ -61,11 +63,11 @@ linearity: $(VENV)/stamp model
 	$(VENV)/bin/python -m galdre.linearity $(foreach corner,$(LINEARITY_CORNERS),$(corner)=build/linearity/run_$(corner)/spec/model/$(corner)) \
 	  --output build/linearity --plot doc/inl.png
 
-# the drawn front end, from the kit's PCells; its picture for the documents
-layout: build/layout/front_end.gds
+# the drawn leaves, from the kit's PCells; their picture for the documents
+layout: $(GDS)
 
-build/layout/front_end.gds: layout/front_end.py
-	$(KLAYOUT_PYTHON) layout/front_end.py
+build/layout/%.gds: layout/%.py layout/drawing.py
+	$(KLAYOUT_PYTHON) layout/$*.py
 
 layout-png: layout
 	$(KLAYOUT_PYTHON) layout/front_end_png.py

@@ -138,7 +138,8 @@ def scurve_plot(arguments):
 
 def spectrum_plot(arguments):
     result = spectrum.simulate(*spectrum.read_response(arguments.response), arguments.enc)
-    spectrum.plot(result, arguments.output, f"Simulated line spectrum, ENC {arguments.enc:g} e rms "
+    spectrum.plot(result, arguments.output, f"Simulated line spectrum, ENC {arguments.enc:g} e rms, "
+                                            f"Fano factor {result.fano:g} "
                                             f"({arguments.label})\nResponse {arguments.response}")
 
 

@@ -97,6 +97,20 @@ def check_operating_points(log):
         raise MeasurementError(f"{log}: a DC operating point failed and ngspice used a short transient one")
 
 
+def check_names(log):
+    """Fail when ngspice ignored a seed or an initial condition on a node that does not exist.
+
+    ngspice only warns about a .nodeset or .ic on a missing node and goes on, so a net renamed
+    by extraction would silently lose its seed.
+    """
+    log = Path(log)
+    if not log.is_file():
+        raise MeasurementError(f"{log}: no such file")
+    for line in log.read_text(errors="replace").splitlines():
+        if "non-existent node" in line:
+            raise MeasurementError(f"{log}: {line.strip()}")
+
+
 # PULSE FIGURES
 
 def baseline(time, value, start, stop):

@@ -67,6 +67,7 @@ def run(folder, name, text):
     if result.returncode != 0 or failed:
         raise SimulationError(f"{deck}: ngspice failed ({failed[0] if failed else result.returncode})")
     measure.check_operating_points(log)
+    measure.check_names(log)
     return output
 
 

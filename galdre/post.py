@@ -170,7 +170,12 @@ def startup(folder):
     return {"settle_ms": 1000 * max(last - RAMP_END, 0.0)}
 
 
+def log_only(folder):
+    return {}
+
+
 BENCHES = {
+    "log": log_only,
     "function": function,
     "channel": channel,
     "linearity": linearity,
@@ -190,6 +195,7 @@ def main(argv):
     folder = Path(os.environ.get("SIGNOFF_DIR", Path.cwd()))
     try:
         measure.check_operating_points(folder / "run.log")
+        measure.check_names(folder / "run.log")
         figures = BENCHES[argv[1]](folder)
     except measure.MeasurementError as error:
         print(f"{argv[1]}: {error}", file=sys.stderr)

@@ -12,6 +12,7 @@ from galdre.measure import MeasurementError
 from galdre.post import ELECTRON
 
 PAIR_ENERGY_EV = 4.43  # CdTe
+FANO_CDTE = 0.14  # as assumed in the IDeF-X HD paper, section on spectroscopy
 FWHM_PER_SIGMA = 2.0 * np.sqrt(2.0 * np.log(2.0))
 LINES_KEV = {"am241": 59.54, "co57": 122.06, "cs137": 661.66}
 
@@ -43,6 +44,13 @@ class Spectrum:
     slope_v_fc: float
     offset_v: float
     enc_e: float
+    fano: float
+
+
+def line_sigma_kev(energy_kev, enc_e, fano):
+    """Width of a line from the electronic noise and the statistics of pair creation."""
+    pairs = energy_kev * 1e3 / PAIR_ENERGY_EV
+    return PAIR_ENERGY_EV * 1e-3 * np.sqrt(enc_e ** 2 + fano * pairs)
 
 
 def _charge_fc(energy_kev):
@@ -97,7 +105,7 @@ def _lines(lines):
 
 # SIMULATION
 
-def simulate(charges_fc, peaks_v, enc_e, lines=LINES_KEV, events=20000, seed=1):
+def simulate(charges_fc, peaks_v, enc_e, lines=LINES_KEV, events=20000, seed=1, fano=FANO_CDTE):
     charges, peaks = _response(charges_fc, peaks_v)
     try:
         enc = float(enc_e)
@@ -109,12 +117,18 @@ def simulate(charges_fc, peaks_v, enc_e, lines=LINES_KEV, events=20000, seed=1):
         raise MeasurementError(f"{events} events a line, not a whole number of at least {MIN_EVENTS}")
     if not isinstance(seed, (int, np.integer)) or seed < 0:
         raise MeasurementError(f"seed {seed} is not a whole number of at least 0")
+    try:
+        fano = float(fano)
+    except (TypeError, ValueError):
+        fano = np.nan
+    if not np.isfinite(fano) or fano < 0 or fano > 1:
+        raise MeasurementError(f"Fano factor {fano} is not a number from 0 to 1")
     lines = _lines(lines)
 
-    noise_fc = enc * ELECTRON * 1e15
-    sigma_kev = enc * PAIR_ENERGY_EV * 1e-3
-    for name, energy in lines:
+    sigmas_kev = [line_sigma_kev(energy, enc, fano) for _, energy in lines]
+    for (name, energy), sigma_kev in zip(lines, sigmas_kev):
         charge = _charge_fc(energy)
+        noise_fc = _charge_fc(sigma_kev)
         if charge + EDGE_SIGMAS * noise_fc > charges[-1]:
             raise MeasurementError(f"line {name}: {charge:.3f} fC and {EDGE_SIGMAS:g} sigma of noise reach beyond "
                                    f"the response's full scale of {charges[-1]:g} fC")
@@ -122,7 +136,8 @@ def simulate(charges_fc, peaks_v, enc_e, lines=LINES_KEV, events=20000, seed=1):
             raise MeasurementError(f"line {name}: {charge:.3f} fC less {EDGE_SIGMAS:g} sigma of noise lies below "
                                    f"the response's lowest charge of {charges[0]:g} fC")
 
-    halves = [max(SEARCH_SIGMAS * sigma_kev, SEARCH_SHARE * energy) for _, energy in lines]
+    halves = [max(SEARCH_SIGMAS * sigma_kev, SEARCH_SHARE * energy)
+              for (_, energy), sigma_kev in zip(lines, sigmas_kev)]
     for index in range(len(lines) - 1):
         (low_name, low), (high_name, high) = lines[index], lines[index + 1]
         if high - low < halves[index] + halves[index + 1]:
@@ -131,22 +146,26 @@ def simulate(charges_fc, peaks_v, enc_e, lines=LINES_KEV, events=20000, seed=1):
     # least-squares line over the whole response, which a tester's two-line calibration approximates
     slope, offset = np.polyfit(charges, peaks, 1)
 
+    # pairs of each event scatter by the Fano factor, and the electronic noise adds to them
     rng = np.random.default_rng(seed)
+    noise_fc = enc * ELECTRON * 1e15
     measured = []
     for _, energy in lines:
-        charge = _charge_fc(energy) + rng.normal(0.0, noise_fc, events)
+        pairs = energy * 1e3 / PAIR_ENERGY_EV
+        created = rng.normal(pairs, np.sqrt(fano * pairs), events) * ELECTRON * 1e15
+        charge = created + rng.normal(0.0, noise_fc, events)
         measured.append(_energy_kev((np.interp(charge, charges, peaks) - offset) / slope))
     measured = np.concatenate(measured)
 
     results = {}
-    for (name, energy), half in zip(lines, halves):
+    for (name, energy), half, sigma_kev in zip(lines, halves, sigmas_kev):
         results[name] = _fit_line(name, energy, half, measured, sigma_kev, events)
 
     low = min(0.0, measured.min())
-    width = max(sigma_kev / 2, (measured.max() - low) / PLOT_BINS)
+    width = max(min(sigmas_kev) / 2, (measured.max() - low) / PLOT_BINS)
     bins = int(np.ceil((measured.max() - low) / width)) + 1
     counts, edges = np.histogram(measured, bins=low + width * np.arange(bins + 1))
-    return Spectrum(results, edges, counts, float(slope), float(offset), enc)
+    return Spectrum(results, edges, counts, float(slope), float(offset), enc, fano)
 
 
 # LINE FIT
@@ -229,6 +248,7 @@ def main(argv=None):
                                      description="Simulated CdTe line spectrum through the channel's response.")
     parser.add_argument("--response", required=True, type=Path, help="columns charge_fc and peak_v under that header")
     parser.add_argument("--enc", required=True, type=float, help="input-referred noise (e rms)")
+    parser.add_argument("--fano", type=float, default=FANO_CDTE, help="Fano factor of the sensor")
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--events", type=int, default=20000, help="events for every line")
     parser.add_argument("--png", required=True, type=Path)
@@ -236,8 +256,8 @@ def main(argv=None):
 
     try:
         spectrum = simulate(*read_response(arguments.response), arguments.enc,
-                            events=arguments.events, seed=arguments.seed)
-        plot(spectrum, arguments.png, f"{arguments.response}, ENC {arguments.enc:g} e rms, "
+                            events=arguments.events, seed=arguments.seed, fano=arguments.fano)
+        plot(spectrum, arguments.png, f"{arguments.response}, ENC {arguments.enc:g} e rms, Fano {arguments.fano:g}, "
                                       f"{arguments.events} events a line, seed {arguments.seed}")
     except (MeasurementError, OSError) as error:
         print(f"spectrum: {error}", file=sys.stderr)

@@ -200,6 +200,18 @@ def test_long_transient_operating_point_is_accepted(tmp_path):
     measure.check_operating_points(long_op)
 
 
+def test_seed_on_a_missing_node_fails(tmp_path):
+    good = tmp_path / "good.log"
+    good.write_text("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    measure.check_names(good)
+    bad = tmp_path / "bad.log"
+    bad.write_text("Circuit: deck\nWarning : Nodeset on non-existent node - xchannel.xshaper.vr, ignored\n")
+    with pytest.raises(MeasurementError, match="xshaper.vr"):
+        measure.check_names(bad)
+    with pytest.raises(MeasurementError):
+        measure.check_names(tmp_path / "missing.log")
+
+
 # NOISE SUMMARY
 
 def test_noise_summary_keeps_device_totals_only():

@@ -21,7 +21,7 @@ def linear(gain=GAIN_V_FC, offset=0.0):
 # LINES
 
 def test_linear_response_gives_the_electronic_width_and_energy():
-    result = spectrum.simulate(*linear(), ENC)
+    result = spectrum.simulate(*linear(), ENC, fano=0.0)
     assert list(result.lines) == ["am241", "co57", "cs137"]
     for line in result.lines.values():
         assert line.fwhm_kev == pytest.approx(FWHM_KEV, rel=0.03)
@@ -30,12 +30,35 @@ def test_linear_response_gives_the_electronic_width_and_energy():
 
 
 def test_width_follows_the_noise_and_not_the_gain():
-    result = spectrum.simulate(*linear(gain=0.02, offset=0.8), 2 * ENC, lines={"line": 300.0})
+    result = spectrum.simulate(*linear(gain=0.02, offset=0.8), 2 * ENC, lines={"line": 300.0}, fano=0.0)
     line = result.lines["line"]
     assert line.fwhm_kev == pytest.approx(2 * FWHM_KEV, rel=0.03)
     assert line.centroid_kev == pytest.approx(300.0, abs=0.05)
     assert result.slope_v_fc == pytest.approx(0.02)
     assert result.offset_v == pytest.approx(0.8)
+
+
+@pytest.mark.parametrize("fano", [0.14, 0.3])
+def test_fano_term_follows_the_closed_form(fano):
+    result = spectrum.simulate(*linear(), ENC, fano=fano)
+    for line in result.lines.values():
+        pairs = line.energy_kev * 1e3 / 4.43
+        expected = 2.355 * 4.43e-3 * np.sqrt(ENC ** 2 + fano * pairs)
+        assert line.fwhm_kev == pytest.approx(expected, rel=0.03)
+    # at 661.66 keV the pair statistics alone give about 1.5 keV with 0.14, more than the electronics
+    cesium = result.lines["cs137"].fwhm_kev
+    assert cesium > 1.5 * result.lines["am241"].fwhm_kev
+
+
+def test_default_fano_factor_is_cdte():
+    assert spectrum.simulate(*linear(), ENC).lines == spectrum.simulate(*linear(), ENC, fano=0.14).lines
+    assert spectrum.line_sigma_kev(661.66, 0.0, 0.14) * 2.355 == pytest.approx(1.51, abs=0.01)
+
+
+@pytest.mark.parametrize("fano", [-0.1, 1.5, float("nan"), "x"])
+def test_bad_fano_factor_is_refused(fano):
+    with pytest.raises(MeasurementError):
+        spectrum.simulate(*linear(), ENC, fano=fano)
 
 
 def test_line_order_does_not_change_the_results():
@@ -96,14 +119,16 @@ def test_line_beyond_full_scale_is_refused():
         spectrum.simulate(CHARGES[short], GAIN_V_FC * CHARGES[short], ENC)
     with pytest.raises(MeasurementError, match="full scale"):
         spectrum.simulate(*linear(), ENC, lines={"high": 780.0})
-    # the noise of 91 e is 0.0146 fC rms, and the margin is 5 sigma
-    for margin, refused in ((0.04, True), (0.1, False)):
+    # the noise of 91 e is 0.0146 fC rms and the Fano term takes the cesium line to 0.0274 fC;
+    # the margin is 5 sigma
+    for fano, margin, refused in ((0.0, 0.04, True), (0.0, 0.1, False), (0.14, 0.1, True), (0.14, 0.15, False)):
         charges = np.linspace(0.25, CESIUM_FC + margin, 100)
         if refused:
             with pytest.raises(MeasurementError, match="full scale"):
-                spectrum.simulate(charges, GAIN_V_FC * charges, ENC)
+                spectrum.simulate(charges, GAIN_V_FC * charges, ENC, fano=fano)
         else:
-            assert spectrum.simulate(charges, GAIN_V_FC * charges, ENC).lines["cs137"].counts > 19000
+            result = spectrum.simulate(charges, GAIN_V_FC * charges, ENC, fano=fano)
+            assert result.lines["cs137"].counts > 19000
     with pytest.raises(MeasurementError, match="lowest charge"):
         spectrum.simulate(*linear(), ENC, lines={"low": 5.0})
 
@@ -144,7 +169,8 @@ def test_command_line_prints_lines_and_draws_the_spectrum(tmp_path, capsys):
     assert list(figures) == [f"line_{name}_{figure}_kev" for name in ("am241", "co57", "cs137")
                              for figure in ("centroid", "fwhm")]
     assert float(figures["line_cs137_centroid_kev"]) == pytest.approx(661.66, abs=0.05)
-    assert float(figures["line_am241_fwhm_kev"]) == pytest.approx(FWHM_KEV, rel=0.05)
+    am241 = 2.355 * 4.43e-3 * np.sqrt(ENC ** 2 + 0.14 * 59.54e3 / 4.43)
+    assert float(figures["line_am241_fwhm_kev"]) == pytest.approx(am241, rel=0.05)
 
     from matplotlib.image import imread
     assert imread(png).shape[:2] == (350, 600)
