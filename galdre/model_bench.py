@@ -261,7 +261,7 @@ def discriminator_parameters(folder):
 def injection_parameters(folder):
     edge = measure.read_table(folder / "injection_edge.txt")
     table = measure.read_table(folder / "injection_step.txt")
-    time, plate = table["time"], table["v(xinj.plate)"]
+    time, plate = table["time"], table["v(inj_plate)"]
     step = 0.2
     # The return source stays on while inj is high, so its steady current through the
     # switch is taken off the charge that vinj_lo delivers.
@@ -273,7 +273,7 @@ def injection_parameters(folder):
     cinj = charge_in / step
     total = charge_lo / step
     fall = (edge["time"] > 5e-6) & (edge["time"] < 6e-6)
-    settled = edge["v(xinj.plate)"][fall]
+    settled = edge["v(inj_plate)"][fall]
     low_cross = edge["time"][fall][np.argmax(settled < 1.2 + 0.9 * step)]
     high_cross = edge["time"][fall][np.argmax(settled < 1.2 + 0.1 * step)]
     if not high_cross > low_cross:

@@ -8,7 +8,7 @@ xfe in csaout csaout pzin gout gout vrefpz vreff vgf nbias pbias vcas ibgain vdd
 xshaper gout out vrefpz vbl ibshaper vdd vss shaper
 xblh out vbl pzin ibblh vdd vss blh
 xdisc out vth hit ibdisc vdd vddd vss discriminator
-xinj in inj vinj_hi vinj_lo ibinj vdd vddd vss injection
+xinj in inj_plate inj vinj_hi vinj_lo ibinj vdd vddd vss injection
 
 * WIRE LOADS
 xwires in pzin gout out vrefpz vreff vgf hit nbias pbias vcas ibgain ibshaper ibdisc ibblh ibinj vss wire_loads

@@ -1,6 +1,6 @@
 * Test charge injection of the Galdre channel
 
-.subckt injection in inj vinj_hi vinj_lo ib vdd vddd vss
+.subckt injection in plate inj vinj_hi vinj_lo ib vdd vddd vss
 
 * INJECTION CAPACITOR, 50 FF
 * Top plate on the CSA input, so the substrate capacitance of the bottom plate sits on
@@ -26,7 +26,7 @@ xmdrv2_n en enb vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=
 * The return path holds the plate with a conductance of about I/Ut, and its thermal
 * noise reaches the CSA input through Cinj. 3 pF on the plate divides that noise by 60,
 * and the return current is raised to match so the return time stays near 12 us for 10 fC.
-xcplate plate vss cap_cmim w=44.7u l=44.7u   ; 3 pF
+xcplate vss plate cap_cmim w=44.7u l=44.7u   ; 3 pF, top plate on vss, so it shields the plate and joins the ring around in
 
 * TRANSMISSION GATE TO VINJ_LO
 * Minimum size: with 3 pF on the plate it settles in about 100 ns, and little of its
@@ -39,9 +39,10 @@ xmtg_p plate enb vinj_lo vdd sg13_hv_pmos w=0.6u l=0.4u as=0.204p ad=0.204p ps=1
 * the opposite charge reaches the CSA at about 0.8 nA, as a slow, small pulse. It stays
 * on while inj is high, where the gate overrides it. Wells sit on vinj_hi, so neither
 * device sees body effect.
-xmnb0 ib ib vss vss sg13_hv_nmos w=10u l=4u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u     ; ten 100 nA fingers
+xmnb0 ib ib vss vss sg13_hv_nmos w=10u l=4u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u    ; four 2.5 um fingers, 1 uA
 xmnb1 vbst ib vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u         ; 100 nA replica sink
-xmrep vbst vbst vinj_hi vinj_hi sg13_hv_pmos w=10u l=4u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u ; ten units at 100 nA
-xmst plate vbst vinj_hi vinj_hi sg13_hv_pmos w=5u l=4u ng=5 as=1.1p ad=1.1p ps=8.2u pd=8.2u       ; half the replica, 50 nA
+* xmrep and xmst share one row of 2.5 um fingers (rep rep st st rep rep) between two dummies.
+xmrep vbst vbst vinj_hi vinj_hi sg13_hv_pmos w=10u l=4u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u ; four fingers at 100 nA
+xmst plate vbst vinj_hi vinj_hi sg13_hv_pmos w=5u l=4u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u   ; half the replica, 50 nA
 
 .ends injection

@@ -14,9 +14,9 @@ rstrobe inj0 inj 50
 
 * CSA INPUT AS A DRIVEN VIRTUAL GROUND
 vin in 0 dc {vin_q}    ; the CSA's virtual ground at its operating level
-xinj in inj vinj_hi vinj_lo ibinj vdd vddd 0 injection
+xinj in inj_plate inj vinj_hi vinj_lo ibinj vdd vddd 0 injection
 
-.nodeset v(iref)=0.95 v(xbias.pdiode)={vdd-1.1} v(xinj.plate)=1.4
+.nodeset v(iref)=0.95 v(xbias.pdiode)={vdd-1.1} v(inj_plate)=1.4
 
 .control
 set wr_vecnames
@@ -26,8 +26,8 @@ echo "galdre: long transient operating point"
 * The step's charge passes in tens of nanoseconds, so the first microseconds run at a
 * 2 ns ceiling; the slow return needs none.
 tran 1n 7u 0 2n
-wrdata injection_edge.txt i(vin) i(vlo) v(xinj.plate) v(inj)
+wrdata injection_edge.txt i(vin) i(vlo) v(inj_plate) v(inj)
 tran 10n 40u 0 20n
-wrdata injection_step.txt i(vin) i(vlo) v(xinj.plate) v(inj)
+wrdata injection_step.txt i(vin) i(vlo) v(inj_plate) v(inj)
 .endc
 .end

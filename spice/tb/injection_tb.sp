@@ -21,7 +21,7 @@ rin in0 in 1meg
 vcinj cinjff 0 {(cap_carea*5.72*5.72 + 40e-18*4*5.72)*1e15}
 rcinj cinjff 0 1meg
 
-xdut in inj vinj_hi vinj_lo ib vdd vddd 0 injection
+xdut in plate inj vinj_hi vinj_lo ib vdd vddd 0 injection
 
 .control
 tran 1n 40u 0 2n
@@ -29,9 +29,9 @@ let iin = (v(in0) - v(in))/1meg
 meas tran qfwd integ iin from=1.9u to=9u
 meas tran qtot integ iin from=1.9u to=40u
 meas tran iret find iin at=14u
-meas tran vplate_end find v(xdut.plate) at=39u
-meas tran vplate_lo find v(xdut.plate) at=8u
-meas tran vplate_pre find v(xdut.plate) at=1.9u
+meas tran vplate_end find v(plate) at=39u
+meas tran vplate_lo find v(plate) at=8u
+meas tran vplate_pre find v(plate) at=1.9u
 meas tran ven find v(xdut.en) at=8u
 meas tran venb find v(xdut.enb) at=8u
 meas tran cinj find v(cinjff) at=1u
