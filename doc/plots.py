@@ -117,6 +117,7 @@ def scurve_plot(arguments):
     if np.any(strobes != strobes[0]):
         raise MeasurementError(f"{arguments.points}: the strobe count differs between points")
     result = scurve.fit(vth, count, strobes[0])
+    error = scurve.sigma_error(vth, strobes[0], result)
 
     page, axes = figure()
     dense = np.linspace(vth.min(), vth.max(), 400)
@@ -128,7 +129,7 @@ def scurve_plot(arguments):
     axes.set_xlabel("vth (mV)")
     axes.set_ylabel("Fraction of strobes with a hit")
     axes.set_title(f"S-curve of the sequencer bench ({arguments.label})", fontsize=9)
-    axes.text(0.97, 0.5, f"50% at {1e3 * result.v50:.2f} mV\nsigma {1e3 * result.sigma:.2f} mV",
+    axes.text(0.97, 0.5, f"50% at {1e3 * result.v50:.2f} mV\nsigma {1e3 * result.sigma:.3f} +- {1e3 * error:.3f} mV",
               transform=axes.transAxes, ha="right", fontsize=8,
               bbox={"facecolor": "white", "edgecolor": "0.6"})
     axes.legend(fontsize=7, loc="upper right")

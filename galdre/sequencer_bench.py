@@ -17,20 +17,33 @@ ELECTRON = 1.602176634e-19
 
 STEP = 0.08                      # V of injection step, about 3.7 fC
 STROBE_HIGH = 5e-6
-STROBE_PERIOD = 30e-6
-STROBES = 16
-POINT_PERIOD = 0.57e-3
+# 20 us low: the return of a 3.7 fC step takes about 4.4 us, and 15 us more let the pulse's
+# tail and the return's own small pulse die away
+STROBE_PERIOD = 25e-6
+RUN_GAP = 0.1e-3                 # from a run's last strobe to the next run's start
 FIRST_START = 10.037e-6
-# A first run of many strobes settles the holder, which drifts by a few mV under a
-# strobe train, before the counted points begin.
-SETTLE_STROBES = 150
-SETTLE_PERIOD = 4.6e-3
+# The holder drifts by a few mV over the first 10 ms of a strobe train (its loop's time
+# constant is about 3.6 ms). Every transient starts from the same operating point under
+# the same train, so a first transient far below the threshold, as long as the longest
+# scan transient, records the drift, and each point is placed about the pulse height
+# that it will see. Each scan transient opens with a run far below the threshold.
+SETTLE_STROBES = 450
+SCAN_SETTLE_STROBES = 100
+LEVEL_SMOOTHING = 32            # strobes averaged for the drift at each time
+TRACK_STEP = 50e-6              # of the threshold's steps as it follows the drift
 NOISE_STEP = 40e-9              # also the step ceiling, under half a clock period
-SEED = 11
-# thresholds about the settling run's estimate of the 50% point, in units of the expected
-# output noise; the points settle about 1 mV higher than that run's last strobes
-OFFSETS = (-8.0, -1.5, -0.75, 0.0, 0.75, 1.5, 2.25, 3.0, 4.0, 9.0)
+SEED = 11                       # of the first transient; each later one takes the next
+# Points about the settling run's estimate of the 50% point, in units of the expected
+# output noise, two to a transient. 160 strobes a point give a standard error of sigma
+# near 5% (binomial information of 2.64 a strobe over the six points).
+OFFSETS = (-1.8, -1.2, -0.6, 0.6, 1.2, 1.8)
+POINTS_PER_RUN = 2
+STROBES = 160
+FAR_OFFSET = 9.0                # the point far above, 16 strobes in the last transient
+FAR_STROBES = 16
 FAR = 5.0
+# The fitted sigma must lie within this many of its own standard errors of the expected.
+SIGMA_ERRORS = 3.0
 COUNT_BITS = 10
 
 
@@ -90,20 +103,24 @@ def noise_enc(folder, includes):
 
 
 # THRESHOLD SCAN
-def run_starts(points):
-    return FIRST_START + np.concatenate([[0.0], SETTLE_PERIOD + POINT_PERIOD * np.arange(points)])
+def run_starts(strobes):
+    lengths = STROBE_PERIOD * np.asarray(strobes[:-1], dtype=float) + RUN_GAP
+    return FIRST_START + np.concatenate([[0.0], np.cumsum(lengths)])
 
 
-def write_sources(folder, settle_level, thresholds):
-    """Threshold, start and strobe-count sources of the settling run and the points."""
-    starts = run_starts(len(thresholds))
-    levels = np.concatenate([[settle_level], thresholds])
-    strobes = [SETTLE_STROBES] + [STROBES] * len(thresholds)
-    edges = ["0", f"{levels[0]:.6f}"]
-    for index in range(1, len(starts)):
-        change = starts[index] - 5e-6
-        edges += [f"{change:.9g}", f"{levels[index - 1]:.6f}", f"{change + 1e-7:.9g}", f"{levels[index]:.6f}"]
-    lines = ["vth0 vth0 0 pwl(" + " ".join(edges) + ")"]
+def write_sources(folder, levels, strobes):
+    """Threshold, start and strobe-count sources of the runs of one transient. A run's
+    level is a number, or a function of time that the threshold follows."""
+    starts = run_starts(strobes)
+    changes = np.append(starts - 5e-6, starts[-1] + STROBE_PERIOD * strobes[-1] + RUN_GAP)
+    changes[0] = 0.0
+    points = []
+    for index, level in enumerate(levels):
+        begin, end = changes[index] + (1e-7 if index else 0.0), changes[index + 1]
+        follow = level if callable(level) else (lambda time, value=level: value)
+        for time in np.append(np.arange(begin, end, TRACK_STEP), end):
+            points += [f"{time:.9g}", f"{follow(time):.6f}"]
+    lines = ["vth0 vth0 0 pwl(" + " ".join(points) + ")"]
     pulses = ["0", "0"]
     for start in starts:
         pulses += [f"{start:.9g}", "0", f"{start + 5e-9:.9g}", "{vddd}", f"{start + 1e-6:.9g}", "{vddd}",
@@ -117,7 +134,7 @@ def write_sources(folder, settle_level, thresholds):
             edges += [f"{change:.9g}", values[index - 1], f"{change + 5e-9:.9g}", values[index]]
         lines.append(f"vcount{bit} n{bit} 0 pwl(" + " ".join(edges) + ")")
     (folder / "tester_sources.sp").write_text("\n".join(lines) + "\n")
-    return starts, strobes
+    return starts
 
 
 def counts_at_done(table, starts, misses):
@@ -165,21 +182,51 @@ def pulse_levels(table, starts, strobes, delay, misses, last=None):
     return np.array(levels)
 
 
-def scan_checks(relative, counts, trip, sigma_expected):
+def pulse_trace(table, start, delay):
+    """Time of each inj rise after start, and out at the noiseless peak time after it."""
+    time, out, inj = table["time"], table["v(out)"], table["v(inj)"]
+    vddd = float(np.mean(table["v(vddd)"]))
+    high = inj > 0.5 * vddd
+    rises = time[np.flatnonzero(~high[:-1] & high[1:]) + 1]
+    rises = rises[rises > start]
+    return rises, np.interp(rises + delay, time, out)
+
+
+def drift(times, levels, delay):
+    """Smoothed pulse height of the settling run as a function of time, for a pulse that
+    peaks at that time."""
+    if times.size < LEVEL_SMOOTHING:
+        raise MeasurementError(f"the settling run passed {times.size} strobes, fewer than {LEVEL_SMOOTHING}")
+    kernel = np.ones(LEVEL_SMOOTHING) / LEVEL_SMOOTHING
+    smooth = np.convolve(levels, kernel, mode="valid")
+    centres = np.convolve(times, kernel, mode="valid") + delay
+    return lambda time: float(np.interp(time, centres, smooth))
+
+
+def pulse_margins(table, starts, strobes, delay):
+    """Mean of vth less out at the noiseless peak time after each inj rise, for each run."""
+    time, out, inj, vth = table["time"], table["v(out)"], table["v(inj)"], table["v(vth)"]
+    vddd = float(np.mean(table["v(vddd)"]))
+    high = inj > 0.5 * vddd
+    rises = time[np.flatnonzero(~high[:-1] & high[1:]) + 1]
+    ends = np.append(starts[1:], np.inf)
+    margins = []
+    for start, end in zip(starts, ends):
+        peaks = rises[(rises > start) & (rises < end)] + delay
+        margins.append(float(np.mean(np.interp(peaks, time, vth) - np.interp(peaks, time, out)))
+                       if peaks.size else np.nan)
+    return np.array(margins)
+
+
+def scan_checks(relative, counts, trip, sigma_expected, far_counts):
     """Misses of the threshold scan, with its figures. relative is each point's vth less
     the mean peak of its pulses; the model predicts its 50% point at -trip."""
     misses, figures = [], {}
-    offsets = (np.asarray(relative) + trip) / sigma_expected
-    below, above = offsets < -FAR, offsets > FAR
-    if not np.all(np.isfinite(offsets)):
+    if not np.all(np.isfinite(relative)):
         misses.append("a point of the scan passed no strobe")
         return misses, figures
-    if not np.any(below) or not np.any(above):
-        misses.append("the scan has no point far below or far above the threshold")
-    if np.any(counts[below] != STROBES):
-        misses.append(f"far below the threshold the count is {counts[below].tolist()}, not {STROBES}")
-    if np.any(counts[above] != 0):
-        misses.append(f"far above the threshold the count is {counts[above].tolist()}, not 0")
+    if np.any(far_counts != 0):
+        misses.append(f"far above the threshold the count is {far_counts.tolist()}, not 0")
     if np.any((counts < 0) | (counts > STROBES)):
         misses.append(f"counts {counts.tolist()} lie outside 0 to {STROBES}, so the S-curve is not fitted")
         return misses, figures
@@ -188,20 +235,23 @@ def scan_checks(relative, counts, trip, sigma_expected):
         misses.append(f"the S-curve rises {rises} times beyond its noise")
     try:
         fit = scurve.fit(relative, counts, STROBES)
+        error = scurve.sigma_error(relative, STROBES, fit)
     except MeasurementError as problem:
         misses.append(f"the S-curve could not be fitted: {problem}")
         return misses, figures
-    # The noise on the pulse's top lifts its largest value, so the 50% point sits a few
-    # tenths of a sigma nearer the peak than the noiseless trip level.
+    # The noise on the pulse's top lifts its largest value, so the 50% point sits a little
+    # nearer the peak than the noiseless trip level.
     tolerance = max(0.3e-3, sigma_expected)
     figures.update(scurve_v50_below_peak_mv=-1e3 * fit.v50, scurve_predicted_below_peak_mv=1e3 * trip,
-                   scurve_sigma_mv=1e3 * fit.sigma, scurve_sigma_expected_mv=1e3 * sigma_expected)
+                   scurve_sigma_mv=1e3 * fit.sigma, scurve_sigma_error_mv=1e3 * error,
+                   scurve_sigma_error_pct=100 * error / fit.sigma,
+                   scurve_sigma_expected_mv=1e3 * sigma_expected)
     if abs(fit.v50 + trip) > tolerance:
         misses.append(f"the 50% point is {-1e3 * fit.v50:.3f} mV below the pulses' peak, against "
                       f"{1e3 * trip:.3f} mV from the noiseless model")
-    if not 0.5 < fit.sigma / sigma_expected < 2.0:
-        misses.append(f"the S-curve noise {1e3 * fit.sigma:.3f} mV is not near the expected "
-                      f"{1e3 * sigma_expected:.3f} mV")
+    if abs(fit.sigma - sigma_expected) > SIGMA_ERRORS * error:
+        misses.append(f"the S-curve noise {1e3 * fit.sigma:.3f} +- {1e3 * error:.3f} mV is not within "
+                      f"{SIGMA_ERRORS:g} standard errors of the expected {1e3 * sigma_expected:.3f} mV")
     return misses, figures
 
 
@@ -223,30 +273,50 @@ def run_scan(folder, header, netlist, temp):
 
     below = peak - trip - 10 * sigma_out
 
-    def scan(name, thresholds, last=None):
-        starts, strobes = write_sources(folder, below, thresholds)
-        stop = starts[-1] + (POINT_PERIOD if len(starts) > 1 else SETTLE_PERIOD)
+    def scan(name, levels, strobes, seed, last=None):
+        starts = write_sources(folder, levels, strobes)
+        stop = starts[-1] + STROBE_PERIOD * strobes[-1] + RUN_GAP
         deck = model_bench.compose(BENCHES / "sequencer_scurve.sp", [header], dict(settings, stop=stop))
-        deck = deck.replace(".control\n", f".option seed={SEED}\n.control\n", 1)
+        deck = deck.replace(".control\n", f".option seed={seed}\n.control\n", 1)
         deck = deck.replace("sequencer_scurve.txt", f"{name}.txt")
         model_bench.run(folder, name, deck)
         table = measure.read_table(folder / f"{name}.txt")
         return (counts_at_done(table, starts, run_misses),
-                pulse_levels(table, starts, strobes, delay, run_misses, last))
+                pulse_levels(table, starts, strobes, delay, run_misses, last),
+                pulse_margins(table, starts, strobes, delay), table)
 
-    # The holder settles a few mV higher under a strobe train than after one pulse, so a
-    # first run finds the settled pulse height, and the points are placed about it. Each
-    # point is then judged against the pulses that it saw. The shim's time goes wrong
-    # after about 15 ms of co-simulation ("XSPICE time is behind vtime", then timestep too
-    # small), so the scan, its own settling train and ten points, stays near 10 ms.
+    # The shim's time goes wrong after about 15 ms of co-simulation ("XSPICE time is behind
+    # vtime", then timestep too small), so the points are spread over transients of about
+    # 11 ms, two points each, every one with its own noise seed. Each point's threshold
+    # follows the drift that the settling run recorded, at a fixed distance from the pulse
+    # height, so that a point's count is not spread over the drift.
     run_misses = []
-    settle_counts, settle_levels = scan("settle", np.array([]), last=SETTLE_STROBES // 4)
+    settle_counts, settle_levels, _, settle_table = scan("settle", [below], [SETTLE_STROBES], SEED,
+                                                         last=SETTLE_STROBES // 4)
     settled = settle_levels[0]
-    thresholds = settled - trip + sigma_out * np.array(OFFSETS)
-    counts, levels = scan("scurve", thresholds)
-    settle_runs = [settle_counts[0], counts[0]]
-    counts, levels = counts[1:], levels[1:]
-    relative = thresholds - levels
+    height = drift(*pulse_trace(settle_table, FIRST_START, delay), delay)
+    settle_runs = [(settle_counts[0], SETTLE_STROBES)]
+    counts, levels, relative, far_counts = [], [], [], []
+    for first in range(0, len(OFFSETS), POINTS_PER_RUN):
+        offsets = list(OFFSETS[first:first + POINTS_PER_RUN])
+        strobes = [SCAN_SETTLE_STROBES] + [STROBES] * len(offsets)
+        last_group = first + POINTS_PER_RUN >= len(OFFSETS)
+        if last_group:
+            offsets.append(FAR_OFFSET)
+            strobes.append(FAR_STROBES)
+        group = [lambda time, margin=sigma_out * offset - trip: height(time) + margin for offset in offsets]
+        index = first // POINTS_PER_RUN + 1
+        run_counts, run_levels, run_margins, _ = scan(f"scurve_{index}", [below] + group, strobes, SEED + index)
+        settle_runs.append((run_counts[0], SCAN_SETTLE_STROBES))
+        points = len(OFFSETS[first:first + POINTS_PER_RUN])
+        counts += list(run_counts[1:1 + points])
+        levels += list(run_levels[1:1 + points])
+        relative += list(run_margins[1:1 + points])
+        if last_group:
+            far_counts.append(run_counts[-1])
+    counts, levels, far_counts = np.array(counts), np.array(levels), np.array(far_counts)
+    relative = np.array(relative)
+    thresholds = relative + levels
     with open(folder / "scurve_absolute.txt", "w") as handle:
         handle.write("vth_v count strobes peak_v\n")
         for level, count, height in zip(thresholds, counts, levels):
@@ -256,11 +326,11 @@ def run_scan(folder, header, netlist, temp):
         handle.write("vth_v count strobes\n")
         for level, count in zip(relative, counts):
             handle.write(f"{level:.7f} {count} {STROBES}\n")
-    misses, figures = scan_checks(relative, counts, trip, sigma_out)
+    misses, figures = scan_checks(relative, counts, trip, sigma_out, far_counts)
     misses = run_misses + misses
-    for count in settle_runs:
-        if count != SETTLE_STROBES:
-            misses.append(f"a settling run far below the threshold counted {count} of {SETTLE_STROBES}")
+    for count, strobes in settle_runs:
+        if count != strobes:
+            misses.append(f"a settling run far below the threshold counted {count} of {strobes}")
     figures.update(scurve_enc_e=enc, scurve_amplitude_v=amplitude,
                    scurve_train_shift_mv=1e3 * (settled - peak),
                    scurve_drift_mv=1e3 * (np.nanmax(levels) - np.nanmin(levels)))

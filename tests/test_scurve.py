@@ -172,3 +172,69 @@ def test_monotonic_check_refuses_bad_input():
         scurve.monotonic_within_noise([0.9, np.nan], [10, 5], 100)
     with pytest.raises(MeasurementError):
         scurve.monotonic_within_noise([0.9, 0.91, 0.92], [10, 5], 100)
+
+
+# STANDARD ERROR OF SIGMA
+
+def test_sigma_error_shrinks_with_the_root_of_the_strobes():
+    offsets = np.array([-1.8, -1.2, -0.6, 0.6, 1.2, 1.8])
+    thresholds = V50 + SIGMA * offsets
+    error = scurve.sigma_error(thresholds, 160, (V50, SIGMA))
+    # binomial information of these six points, 2.64 a strobe, gives 4.9% of sigma
+    assert error / SIGMA == pytest.approx(1 / np.sqrt(160 * 2.64), rel=0.02)
+    assert scurve.sigma_error(thresholds, 640, (V50, SIGMA)) == pytest.approx(error / 2, rel=1e-6)
+
+
+def test_sigma_error_matches_the_spread_over_seeds():
+    offsets = np.array([-1.8, -1.2, -0.6, 0.6, 1.2, 1.8])
+    thresholds = V50 + SIGMA * offsets
+    rng = np.random.default_rng(11)
+    sigmas = [scurve.fit(thresholds, rng.binomial(160, norm.sf(thresholds, V50, SIGMA)), 160).sigma
+              for _ in range(400)]
+    assert np.std(sigmas) == pytest.approx(scurve.sigma_error(thresholds, 160, (V50, SIGMA)), rel=0.15)
+    assert np.mean(sigmas) == pytest.approx(SIGMA, rel=0.02)
+
+
+def test_sigma_error_refuses_points_that_do_not_settle_sigma():
+    with pytest.raises(MeasurementError):
+        scurve.sigma_error(THRESHOLDS[:3], STROBES, (V50, SIGMA))
+    with pytest.raises(MeasurementError):
+        scurve.sigma_error(THRESHOLDS, 0, (V50, SIGMA))
+
+
+# LARGEST VALUE OF A NOISY PULSE
+
+def test_a_pulse_of_one_sample_gives_the_noise_at_one_instant():
+    pulse = np.zeros(50)
+    pulse[20] = 1.0
+    lift, spread = scurve.maximum_spread(pulse, [1.0], 50.0, trials=20000)
+    assert lift == pytest.approx(0.0, abs=0.03)
+    assert spread == pytest.approx(1.0, rel=0.02)
+
+
+def test_a_flat_top_of_two_independent_samples_narrows_the_spread():
+    # the larger of two independent unit normals has mean 1/sqrt(pi) and spread sqrt(1 - 1/pi)
+    pulse = np.zeros(50)
+    pulse[20:22] = 1.0
+    lift, spread = scurve.maximum_spread(pulse, [1.0], 50.0, trials=40000)
+    assert lift == pytest.approx(1 / np.sqrt(np.pi), abs=0.02)
+    assert spread == pytest.approx(np.sqrt(1 - 1 / np.pi), rel=0.02)
+    # scaled noise response: the same in units of the noise
+    assert scurve.maximum_spread(pulse, [3.0], 50.0, trials=40000) == pytest.approx((lift, spread))
+
+
+@pytest.mark.parametrize("change", ["nan_pulse", "zero_response", "negative_height", "few_trials", "text"])
+def test_maximum_spread_refuses_bad_input(change):
+    pulse, response, height, trials = np.ones(10), [1.0], 30.0, 1000
+    if change == "nan_pulse":
+        pulse[3] = np.nan
+    elif change == "zero_response":
+        response = [0.0, 0.0]
+    elif change == "negative_height":
+        height = -30.0
+    elif change == "few_trials":
+        trials = 10
+    else:
+        pulse = ["top"] * 10
+    with pytest.raises(MeasurementError):
+        scurve.maximum_spread(pulse, response, height, trials=trials)

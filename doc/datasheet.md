@@ -92,7 +92,7 @@ Output noise density at fast and 85 C with 3 pF and 20 pA, extracted front end (
 
 ![Noise](noise.png)
 
-S-curve of the model with the sequencer in d_cosim at tt, 16 strobes of 4 fC a point with 3 pF and 20 pA, against vth less the mean peak of the pulses each point saw. The model's input noise is sized from the ENC of the noise deck at 27 C (82.4 e), which gives 0.657 mV at `out`; the fit reads 0.521 mV, and its 50% point lies 3.02 mV below the pulse peak against 3.31 mV for the noiseless model. The holder settles 3.8 mV higher under a train of 150 strobes every 30 us than after one pulse (`signoff sim signoff/galdre.toml sequencer --corner tt`, run folder build/runs/sequencer_v4):
+S-curve of the model with the sequencer in d_cosim at tt, six points of 160 strobes of 3.7 fC with 3 pF and 20 pA, against vth less the mean peak of the pulses each point saw. The model's input noise is sized from the ENC of the noise deck at 27 C (82.4 e), which gives 0.657 mV at `out`; the fit reads 0.690 +- 0.034 mV, and its 50% point lies 2.98 mV below the pulse peak against 3.31 mV for the noiseless model. The holder settles 7.8 mV higher under a train of 450 strobes every 25 us than after one pulse, and vth follows that drift during the scan (`signoff sim signoff/galdre.toml sequencer --corner tt`, run folder build/runs/seq_r29):
 
 ![S-curve](scurve.png)
 

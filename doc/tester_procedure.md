@@ -33,7 +33,7 @@ The sequencer takes the tester's `start`, `strobe`, `strobe_count` and `clk`, pa
 |---|---|---|
 | strobe high time | 5 to 10 us | the pulse peaks 2.34 us after `inj` rises at the slow corner |
 | strobe period | at least the high time plus 12 us per 10 fC plus 15 us | the plate returns after `inj` falls, and the channel must be back at its baseline before the next strobe |
-| strobe count | 100 or more a point | the binomial error of a point at 50% is 5% of the strobes at 100 |
+| strobe count | 160 or more a point, six points from -1.8 to +1.8 sigma | the fitted sigma then has a standard error of about 5% |
 | threshold steps | 0.2 mV or finer near the 50% point | the noise sigma at `out` is 0.5 to 1 mV |
 | count window | set by the sequencer | the tester waits for `done` before it reads the count or moves vth or the step |
 
@@ -44,13 +44,15 @@ For each vth setting the tester raises `start`, waits for `done`, reads `count` 
 - A strobe is passed at its full length and never cut short. Strobes shorter than 5 us lose charge, because the plate's return begins when `inj` falls (10 fC reads 1.9% low with a 1 us strobe, schematic test-mode run at tt).
 - The strobe count should be 511 or less. The count saturates at 1023, so with a larger strobe count a channel that fires twice a strobe cannot be told from a clean one.
 
-Under a train of strobes the baseline holder settles a few millivolts away from its idle level, because its input stage saturates on the large positive pulse and not on the slower return. The sequencer bench's model run shows the pulse peak 3.8 mV higher after 150 strobes of 4 fC every 30 us than after a single pulse (sequencer bench at tt). A scan should therefore begin with a settling run of about 200 strobes, and every point of one S-curve should use the same strobe period.
+Under a train of strobes the baseline holder settles a few millivolts away from its idle level, because its input stage saturates on the large positive pulse and not on the slower return. The holder's loop has a time constant of about 3.6 ms, so the pulse peak climbs for about 10 ms of strobes. The sequencer bench's model run shows it 7.8 mV higher after 450 strobes of 3.7 fC every 25 us than after a single pulse (sequencer bench at tt, run folder build/runs/seq_r29). A scan should therefore begin with a settling run of at least 400 strobes, keep one strobe period for every point of an S-curve, and leave no pause between points. A point of 160 strobes lasts 4 ms, over which the peak can still move by a fraction of the noise, and that drift widens the curve: in a first bench run whose thresholds stayed fixed during each point, the fitted sigma read 1.67 times the noise. The bench therefore lets vth follow the drift recorded by its settling run, and a tester that cannot do so must settle for 20 ms or more before the first point.
 
 ## The 50% point and the noise
 
 The count fraction against vth follows p = 0.5 erfc((vth - v50) / (sqrt(2) sigma)). We fit v50 and sigma by least squares (`galdre.scurve.fit`, which refuses a flat or garbled curve). v50 is the threshold at which the injected charge is seen half of the time, and sigma is the channel's noise at `out`, referred to the pulse peak.
 
-The noise in electrons is ENC = sigma / (G x 1.602e-19 C), with G the gain in V/C from the next section. With no detector the ENC is well below the datasheet's figure with 3 pF and 20 pA, because M1's noise is multiplied by the total input capacitance.
+The noise in electrons is ENC = sigma / (k G x 1.602e-19 C), with G the gain in V/C from the next section and k the ratio of the S-curve's sigma to the noise at `out` at one instant. A continuous-time discriminator fires on the largest value of the noisy pulse top, whose spread is narrower than the noise at one instant, but for a pulse of 30 noise sigmas or more the top is so sharply curved that the difference stays within 1.6%: k is 0.996 for white parallel noise and 0.985 to 0.993 for white series noise at 30 to 300 sigmas (`python3 -m galdre.scurve`, CR-RC2 response with tau of 0.96 us, 20000 trials each). We take k = 1.00, with an uncertainty of 0.02 from the noise mix, which adds to the fit's own standard error. With six points of 160 strobes that error is about 5%, and with ten points of 16 strobes it was about 16%.
+
+The sequencer bench checks this on the model with the sequencer co-simulated, at tt and 27 C on both sides: the S-curve sigma is 0.690 +- 0.034 mV against 0.657 mV from the noise deck's ENC of 82.4 e at the same corner and temperature, a ratio of 1.05 +- 0.05 (sequencer bench at tt, run folder build/runs/seq_r29). The earlier bench's 0.521 mV, 21% low, was binomial scatter of about 1.3 standard errors, plus a bias of about 4% that comes from judging each point against the mean of its own 16 noisy pulses (a Monte Carlo of that scan with `galdre.scurve.fit`, 2000 scans). With 160 strobes a point that bias falls below 1%.
 
 ## Gain from two charges
 
