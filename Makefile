@@ -61,11 +61,14 @@ linearity: $(VENV)/stamp model
 	$(VENV)/bin/python -m galdre.linearity $(foreach corner,$(LINEARITY_CORNERS),$(corner)=build/linearity/run_$(corner)/spec/model/$(corner)) \
 	  --output build/linearity --plot doc/inl.png
 
-# the drawn front end, from the kit's PCells; its picture for the documents
-layout: build/layout/front_end.gds
+# the drawn front end and leaves, from the kit's PCells; the front end's picture for the documents
+layout: build/layout/front_end.gds build/layout/discriminator.gds
 
 build/layout/front_end.gds: layout/front_end.py
 	$(KLAYOUT_PYTHON) layout/front_end.py
+
+build/layout/discriminator.gds: layout/discriminator.py layout/drawing.py
+	$(KLAYOUT_PYTHON) layout/discriminator.py
 
 layout-png: layout
 	$(KLAYOUT_PYTHON) layout/front_end_png.py
