@@ -62,10 +62,13 @@ linearity: $(VENV)/stamp model
 	  --output build/linearity --plot doc/inl.png
 
 # the drawn front end, from the kit's PCells; its picture for the documents
-layout: build/layout/front_end.gds
+layout: build/layout/front_end.gds build/layout/bias.gds
 
 build/layout/front_end.gds: layout/front_end.py
 	$(KLAYOUT_PYTHON) layout/front_end.py
+
+build/layout/bias.gds: layout/bias.py layout/drawing.py
+	$(KLAYOUT_PYTHON) layout/bias.py
 
 layout-png: layout
 	$(KLAYOUT_PYTHON) layout/front_end_png.py

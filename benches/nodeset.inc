@@ -10,4 +10,4 @@
 * vdd - 1.115 V): without them one mismatch sample of testmode at slow failed Newton, gmin
 * and source stepping and the transient's first point ("trouble with node iref"). Seeds of
 * 0.85 V and vdd - 1.0 V converged that deck but lost the linearity deck at slow.
-.nodeset v(iref)=0.95 v(xchannel.xbias.pdiode)={vdd-1.1}
+.nodeset v(iref)=0.95 v(xchannel.pdiode)={vdd-1.1}

@@ -22,7 +22,7 @@ cdet in 0 3p
 * CHANNEL WITH A PROBE IN EACH LOOP
 * The blocks are wired as in the channel, but the CSA feedback, the gain-stage feedback
 * and the holder input each pass through a probe source for Middlebrook's double injection.
-xbias iref vrefpz vreff vgf nbias pbias vcas ibgain ibshaper ibdisc ibblh ibinj vdd 0 bias
+xbias iref pdiode vrefpz vreff vgf nbias pbias vcas ibgain ibshaper ibdisc ibblh ibinj vdd 0 bias
 xfe in csaout csafb pzin gout gfb vrefpz vreff vgf nbias pbias vcas ibgain vdd 0 front_end
 xshaper gout out vrefpz vbl ibshaper vdd 0 shaper
 xblh blhin vbl pzin ibblh vdd 0 blh

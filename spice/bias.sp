@@ -1,18 +1,19 @@
 * Bias of the Galdre channel
 
-.subckt bias iref vrefpz vreff vgf nbias pbias vcas ibgain ibshaper ibdisc ibblh ibinj vdd vss
+.subckt bias iref pdiode vrefpz vreff vgf nbias pbias vcas ibgain ibshaper ibdisc ibblh ibinj vdd vss
 
 * REFERENCE, 5 UA IN
-* Unit fingers carry 1 uA: NMOS 1u/4u, PMOS 2u/4u, long for output resistance.
-xmnref iref iref vss vss sg13_hv_nmos w=5u l=4u ng=5 as=1.1p ad=1.1p ps=8.2u pd=8.2u         ; five units for 5 uA
-xmnpd pdiode iref vss vss sg13_hv_nmos w=5u l=4u ng=5 as=1.1p ad=1.1p ps=8.2u pd=8.2u
-xmpd pdiode pdiode vdd vdd sg13_hv_pmos w=10u l=4u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u    ; five units for 5 uA
+* Unit fingers carry 1 uA: NMOS 1u/4u, PMOS 2u/4u, long for output resistance. Every unit is
+* drawn on its own, interleaved with the others of its mirror, so the areas are per unit.
+xmnref iref iref vss vss sg13_hv_nmos w=5u l=4u ng=5 as=1.7p ad=1.7p ps=13.4u pd=13.4u       ; five units for 5 uA
+xmnpd pdiode iref vss vss sg13_hv_nmos w=5u l=4u ng=5 as=1.7p ad=1.7p ps=13.4u pd=13.4u
+xmpd pdiode pdiode vdd vdd sg13_hv_pmos w=10u l=4u ng=5 as=3.4p ad=3.4p ps=23.4u pd=23.4u    ; five units for 5 uA
 
 * BLOCK CURRENTS
-xmpcsa ibcsa pdiode vdd vdd sg13_hv_pmos w=20u l=4u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u    ; 10 uA
-xmpgain ibgain pdiode vdd vdd sg13_hv_pmos w=10u l=4u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u   ; 5 uA
-xmpshp ibshaper pdiode vdd vdd sg13_hv_pmos w=10u l=4u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u  ; 5 uA
-xmpdisc ibdisc pdiode vdd vdd sg13_hv_pmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  ; 2 uA
+xmpcsa ibcsa pdiode vdd vdd sg13_hv_pmos w=20u l=4u ng=10 as=6.8p ad=6.8p ps=46.8u pd=46.8u    ; 10 uA
+xmpgain ibgain pdiode vdd vdd sg13_hv_pmos w=10u l=4u ng=5 as=3.4p ad=3.4p ps=23.4u pd=23.4u   ; 5 uA
+xmpshp ibshaper pdiode vdd vdd sg13_hv_pmos w=10u l=4u ng=5 as=3.4p ad=3.4p ps=23.4u pd=23.4u  ; 5 uA
+xmpdisc ibdisc pdiode vdd vdd sg13_hv_pmos w=4u l=4u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u  ; 2 uA
 xmpblh ibblh pdiode vdd vdd sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u         ; 1 uA
 xmpinj ibinj pdiode vdd vdd sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u         ; 1 uA
 
@@ -32,71 +33,42 @@ xmccs ccs ccs vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 * 120 Hz corner the filter's own resistor noise falls with frequency, and the
 * capacitors are sized so that it stays out of the shaper band. They are MOS capacitors
 * held in accumulation (gate above the well), for three times the density of cap_cmim.
-xrn1 ibcsa rn1 vss rhigh w=0.5u l=1500u b=0   ; 10 x 4 MOhm
-xrn2 rn1 rn2 vss rhigh w=0.5u l=1500u b=0
-xrn3 rn2 rn3 vss rhigh w=0.5u l=1500u b=0
-xrn4 rn3 rn4 vss rhigh w=0.5u l=1500u b=0
-xrn5 rn4 rn5 vss rhigh w=0.5u l=1500u b=0
-xrn6 rn5 rn6 vss rhigh w=0.5u l=1500u b=0
-xrn7 rn6 rn7 vss rhigh w=0.5u l=1500u b=0
-xrn8 rn7 rn8 vss rhigh w=0.5u l=1500u b=0
-xrn9 rn8 rn9 vss rhigh w=0.5u l=1500u b=0
-xrn10 rn9 nbias vss rhigh w=0.5u l=1500u b=0
-xcn1 vss nbias vss vss sg13_hv_pmos w=340u l=10u ng=34 as=62p ad=62p ps=684u pd=684u          ; 15 pF
-xcn2 vss nbias vss vss sg13_hv_pmos w=340u l=10u ng=34 as=62p ad=62p ps=684u pd=684u
-xrp1 cbp rp1 vss rhigh w=0.5u l=1500u b=0
-xrp2 rp1 rp2 vss rhigh w=0.5u l=1500u b=0
-xrp3 rp2 rp3 vss rhigh w=0.5u l=1500u b=0
-xrp4 rp3 rp4 vss rhigh w=0.5u l=1500u b=0
-xrp5 rp4 rp5 vss rhigh w=0.5u l=1500u b=0
-xrp6 rp5 rp6 vss rhigh w=0.5u l=1500u b=0
-xrp7 rp6 rp7 vss rhigh w=0.5u l=1500u b=0
-xrp8 rp7 rp8 vss rhigh w=0.5u l=1500u b=0
-xrp9 rp8 rp9 vss rhigh w=0.5u l=1500u b=0
-xrp10 rp9 pbias vss rhigh w=0.5u l=1500u b=0
-xcp1 pbias vdd pbias pbias sg13_hv_pmos w=340u l=10u ng=34 as=62p ad=62p ps=684u pd=684u      ; 15 pF
-xcp2 pbias vdd pbias pbias sg13_hv_pmos w=340u l=10u ng=34 as=62p ad=62p ps=684u pd=684u
-xrc1 ccas rc1 vss rhigh w=0.5u l=1500u b=0
-xrc2 rc1 rc2 vss rhigh w=0.5u l=1500u b=0
-xrc3 rc2 rc3 vss rhigh w=0.5u l=1500u b=0
-xrc4 rc3 rc4 vss rhigh w=0.5u l=1500u b=0
-xrc5 rc4 rc5 vss rhigh w=0.5u l=1500u b=0
-xrc6 rc5 rc6 vss rhigh w=0.5u l=1500u b=0
-xrc7 rc6 rc7 vss rhigh w=0.5u l=1500u b=0
-xrc8 rc7 rc8 vss rhigh w=0.5u l=1500u b=0
-xrc9 rc8 rc9 vss rhigh w=0.5u l=1500u b=0
-xrc10 rc9 vcas vss rhigh w=0.5u l=1500u b=0
-xcc1 vss vcas vss vss sg13_hv_pmos w=340u l=10u ng=34 as=62p ad=62p ps=684u pd=684u           ; 15 pF
-xcc2 vss vcas vss vss sg13_hv_pmos w=340u l=10u ng=34 as=62p ad=62p ps=684u pd=684u
+* Each is two wide fingers and each resistor two folded segments, since the extracted
+* netlist simulates every finger and segment as a device of its own. A wide finger lacks
+* the edges of narrow ones, so it is drawn 0.3% wider for the same capacitance.
+xrn1 ibcsa rn1 vss rhigh w=0.5u l=249.345u b=29   ; 2 x 20 MOhm, 30 legs as tall as the block
+xrn2 rn1 nbias vss rhigh w=0.5u l=249.345u b=29
+xcn1 vss nbias vss vss sg13_hv_pmos w=341u l=10u ng=2 as=115.94p ad=64.79p ps=342.36u pd=0.76u          ; 15 pF, two fingers
+xcn2 vss nbias vss vss sg13_hv_pmos w=341u l=10u ng=2 as=115.94p ad=64.79p ps=342.36u pd=0.76u
+xrp1 cbp rp1 vss rhigh w=0.5u l=249.345u b=29   ; 2 x 20 MOhm
+xrp2 rp1 pbias vss rhigh w=0.5u l=249.345u b=29
+xcp1 pbias vdd pbias pbias sg13_hv_pmos w=341u l=10u ng=2 as=115.94p ad=64.79p ps=342.36u pd=0.76u      ; 15 pF
+xcp2 pbias vdd pbias pbias sg13_hv_pmos w=341u l=10u ng=2 as=115.94p ad=64.79p ps=342.36u pd=0.76u
+xrc1 ccas rc1 vss rhigh w=0.5u l=249.345u b=29   ; 2 x 20 MOhm
+xrc2 rc1 vcas vss rhigh w=0.5u l=249.345u b=29
+xcc1 vss vcas vss vss sg13_hv_pmos w=341u l=10u ng=2 as=115.94p ad=64.79p ps=342.36u pd=0.76u           ; 15 pF
+xcc2 vss vcas vss vss sg13_hv_pmos w=341u l=10u ng=2 as=115.94p ad=64.79p ps=342.36u pd=0.76u
 
 * GAIN-STAGE REFERENCE FILTER
 * The replica in the front end and its sinks are as noisy as the gain stage's own pair,
 * and their noise would reach pzin with the stage's noise gain of about 7. A lower
 * resistor with more capacitance keeps the resistor's noise and settles in 0.6 ms, because
 * out stays clipped at power-up until vreff is within the holder's range.
-xrf1 vrefpz rf1 vss rhigh w=0.5u l=375u b=0    ; 10 x 1 MOhm
-xrf2 rf1 rf2 vss rhigh w=0.5u l=375u b=0
-xrf3 rf2 rf3 vss rhigh w=0.5u l=375u b=0
-xrf4 rf3 rf4 vss rhigh w=0.5u l=375u b=0
-xrf5 rf4 rf5 vss rhigh w=0.5u l=375u b=0
-xrf6 rf5 rf6 vss rhigh w=0.5u l=375u b=0
-xrf7 rf6 rf7 vss rhigh w=0.5u l=375u b=0
-xrf8 rf7 rf8 vss rhigh w=0.5u l=375u b=0
-xrf9 rf8 rf9 vss rhigh w=0.5u l=375u b=0
-xrf10 rf9 vreff vss rhigh w=0.5u l=375u b=0
-xcf1 vss vreff vss vss sg13_hv_pmos w=340u l=10u ng=34 as=62p ad=62p ps=684u pd=684u           ; 4 x 15 pF
-xcf2 vss vreff vss vss sg13_hv_pmos w=340u l=10u ng=34 as=62p ad=62p ps=684u pd=684u
-xcf3 vss vreff vss vss sg13_hv_pmos w=340u l=10u ng=34 as=62p ad=62p ps=684u pd=684u
-xcf4 vss vreff vss vss sg13_hv_pmos w=340u l=10u ng=34 as=62p ad=62p ps=684u pd=684u
+xrf1 vrefpz rf1 vss rhigh w=0.5u l=233.78u b=7   ; 2 x 5 MOhm, 8 legs each
+xrf2 rf1 vreff vss rhigh w=0.5u l=233.78u b=7
+xcf1 vss vreff vss vss sg13_hv_pmos w=341u l=10u ng=2 as=115.94p ad=64.79p ps=342.36u pd=0.76u           ; 4 x 15 pF
+xcf2 vss vreff vss vss sg13_hv_pmos w=341u l=10u ng=2 as=115.94p ad=64.79p ps=342.36u pd=0.76u
+xcf3 vss vreff vss vss sg13_hv_pmos w=341u l=10u ng=2 as=115.94p ad=64.79p ps=342.36u pd=0.76u
+xcf4 vss vreff vss vss sg13_hv_pmos w=341u l=10u ng=2 as=115.94p ad=64.79p ps=342.36u pd=0.76u
 
 * PTAT CURRENT FOR THE RESET GATE
 * Weak-inversion delta-Vgs cell: the 4:1 pair puts nUt ln 4 across rptat, so the
 * current rises with absolute temperature like the subthreshold slope of Mf.
 xmpa ptx ptx vdd vdd sg13_hv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u          ; long for mirror accuracy
 xmpb pty ptx vdd vdd sg13_hv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmn1 ptx pty pts vss sg13_hv_nmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u  ; four units, deep weak inversion at 1 uA
-xmn2 pty pty vss vss sg13_hv_nmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u      ; one unit
-xrptat pts vss vss rppd w=0.5u l=97u b=0                                                    ; 50 kOhm, same kind as rshift
+xmn1 ptx pty pts vss sg13_hv_nmos w=160u l=2u ng=16 as=54.4p ad=54.4p ps=330.9u pd=330.9u  ; four units, deep weak inversion at 1 uA
+xmn2 pty pty vss vss sg13_hv_nmos w=40u l=2u ng=4 as=13.6p ad=13.6p ps=82.72u pd=82.72u     ; one unit
+xrptat pts vss vss rppd w=0.5u l=48.135u b=1                                               ; 50 kOhm, same kind as rshift, folded once
 
 * START-UP
 * Zero current is also a solution of the cell. While pty is low, the weak pull-up turns
@@ -121,15 +93,7 @@ xmr gshift gshift vrefpz vrefpz sg13_hv_pmos w=5u l=10u ng=10 as=1.1p ad=0.95p p
 xmnr gshift iref vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u       ; 1 uA for Mr
 xmpshift vgf ptx vdd vdd sg13_hv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u        ; PTAT current into rshift
 xmnshift gshift pty vss vss sg13_hv_nmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; and back out
-xrs1  vgf  rs1  vss rppd w=0.5u l=155.8u b=0
-xrs2  rs1  rs2  vss rppd w=0.5u l=155.8u b=0
-xrs3  rs2  rs3  vss rppd w=0.5u l=155.8u b=0
-xrs4  rs3  rs4  vss rppd w=0.5u l=155.8u b=0
-xrs5  rs4  rs5  vss rppd w=0.5u l=155.8u b=0
-xrs6  rs5  rs6  vss rppd w=0.5u l=155.8u b=0
-xrs7  rs6  rs7  vss rppd w=0.5u l=155.8u b=0
-xrs8  rs7  rs8  vss rppd w=0.5u l=155.8u b=0
-xrs9  rs8  rs9  vss rppd w=0.5u l=155.8u b=0
-xrs10 rs9  gshift vss rppd w=0.5u l=155.8u b=0
+xrs1 vgf rs1 vss rppd w=0.5u l=194.48u b=3    ; 790 kOhm, 4 legs each; 0.27 um a leg for the contacts that two segments lack
+xrs2 rs1 gshift vss rppd w=0.5u l=194.48u b=3
 
 .ends bias

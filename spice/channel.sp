@@ -3,7 +3,7 @@
 .subckt channel in out hit vth vbl iref vinj_hi vinj_lo inj vdd vddd vss
 
 * BLOCKS
-xbias iref vrefpz vreff vgf nbias pbias vcas ibgain ibshaper ibdisc ibblh ibinj vdd vss bias
+xbias iref pdiode vrefpz vreff vgf nbias pbias vcas ibgain ibshaper ibdisc ibblh ibinj vdd vss bias
 xfe in csaout csaout pzin gout gout vrefpz vreff vgf nbias pbias vcas ibgain vdd vss front_end
 xshaper gout out vrefpz vbl ibshaper vdd vss shaper
 xblh out vbl pzin ibblh vdd vss blh

@@ -3,7 +3,7 @@ Galdre model parameters, baseline holder
 * SUPPLIES AND BIAS
 vsup vdd 0 {vdd}
 iiref vdd iref 5u
-xbias iref vrefpz vreff vgf nbias pbias vcas ibgain ibshaper ibdisc ibblh ibinj vdd 0 bias
+xbias iref pdiode vrefpz vreff vgf nbias pbias vcas ibgain ibshaper ibdisc ibblh ibinj vdd 0 bias
 
 * HOLDER BETWEEN A DRIVEN OUTPUT AND PZIN
 * A bench servo closes the loop at DC only (1e9 s), so that the integrator sits at its
@@ -22,7 +22,7 @@ xblh out vbl pzin ibblh vdd 0 blh
 cload out 0 1p       ; the benches' load on out
 
 .nodeset v(nbias)=1.3 v(pbias)={vdd-0.8} v(vcas)=2.1 v(vreff)={vdd-0.7}
-.nodeset v(iref)=0.95 v(xbias.pdiode)={vdd-1.1} v(out)=0.8 v(xblh.vint)=0.8
+.nodeset v(iref)=0.95 v(pdiode)={vdd-1.1} v(out)=0.8 v(xblh.vint)=0.8
 
 .options sparse
 

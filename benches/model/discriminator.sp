@@ -4,7 +4,7 @@ Galdre model parameters, discriminator
 vsup vdd 0 {vdd}
 vlogic vddd 0 {vddd}
 iiref vdd iref 5u
-xbias iref vrefpz vreff vgf nbias pbias vcas ibgain ibshaper ibdisc ibblh ibinj vdd 0 bias
+xbias iref pdiode vrefpz vreff vgf nbias pbias vcas ibgain ibshaper ibdisc ibblh ibinj vdd 0 bias
 
 * THRESHOLD AND INPUT
 vth vth 0 1.0
@@ -18,7 +18,7 @@ rsource drive out 100    ; about the shaper's output resistance
 xdisc out vth hit ibdisc vdd vddd 0 discriminator
 chit hit 0 20f           ; wire of hit
 
-.nodeset v(iref)=0.95 v(xbias.pdiode)={vdd-1.1}
+.nodeset v(iref)=0.95 v(pdiode)={vdd-1.1}
 
 .control
 set wr_vecnames

@@ -3,7 +3,7 @@ Galdre model parameters, front end with its next stage
 * SUPPLIES AND BIAS
 vsup vdd 0 {vdd}
 iiref vdd iref 5u
-xbias iref vrefpz vreff vgf nbias pbias vcas ibgain ibshaper ibdisc ibblh ibinj vdd 0 bias
+xbias iref pdiode vrefpz vreff vgf nbias pbias vcas ibgain ibshaper ibdisc ibblh ibinj vdd 0 bias
 
 * DETECTOR
 cdet in 0 3p
@@ -28,7 +28,7 @@ gservo pzin 0 servo 0 1e-4   ; loop gain about 900 through Rd and the shaper
 ipz pzin 0 dc 0
 
 .nodeset v(in)={vdd-0.7} v(csaout)={vdd-0.7} v(nbias)=1.3 v(pbias)={vdd-0.8} v(vcas)=2.1 v(vreff)={vdd-0.7}
-.nodeset v(iref)=0.95 v(xbias.pdiode)={vdd-1.1} v(xshaper.vr)={0.8+0.88*(vdd-1.5)}
+.nodeset v(iref)=0.95 v(pdiode)={vdd-1.1} v(xshaper.vr)={0.8+0.88*(vdd-1.5)}
 
 .control
 set wr_vecnames

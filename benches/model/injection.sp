@@ -4,7 +4,7 @@ Galdre model parameters, test injection
 vsup vdd 0 {vdd}
 vlogic vddd 0 {vddd}
 iiref vdd iref 5u
-xbias iref vrefpz vreff vgf nbias pbias vcas ibgain ibshaper ibdisc ibblh ibinj vdd 0 bias
+xbias iref pdiode vrefpz vreff vgf nbias pbias vcas ibgain ibshaper ibdisc ibblh ibinj vdd 0 bias
 
 * TESTER LEVELS AND STROBE
 vhi vinj_hi 0 1.4
@@ -16,7 +16,7 @@ rstrobe inj0 inj 50
 vin in 0 dc {vin_q}    ; the CSA's virtual ground at its operating level
 xinj in inj vinj_hi vinj_lo ibinj vdd vddd 0 injection
 
-.nodeset v(iref)=0.95 v(xbias.pdiode)={vdd-1.1} v(xinj.plate)=1.4
+.nodeset v(iref)=0.95 v(pdiode)={vdd-1.1} v(xinj.plate)=1.4
 
 .control
 set wr_vecnames

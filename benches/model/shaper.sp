@@ -4,7 +4,7 @@ Galdre model parameters, shaper with its loads
 vsup vdd 0 {vdd}
 vlogic vddd 0 {vddd}
 iiref vdd iref 5u
-xbias iref vrefpz vreff vgf nbias pbias vcas ibgain ibshaper ibdisc ibblh ibinj vdd 0 bias
+xbias iref pdiode vrefpz vreff vgf nbias pbias vcas ibgain ibshaper ibdisc ibblh ibinj vdd 0 bias
 
 * DRIVEN INPUT AND REFERENCE AT THE FRONT END'S LEVELS
 vin in 0 dc {vgout_q} ac 0
@@ -21,7 +21,7 @@ cout out 0 1.06p     ; the benches' 1 pF and the 60 fF wire of out
 chit hit 0 20f       ; wire of hit
 
 .nodeset v(nbias)=1.3 v(pbias)={vdd-0.8} v(vcas)=2.1 v(vreff)={vdd-0.7}
-.nodeset v(iref)=0.95 v(xbias.pdiode)={vdd-1.1} v(xshaper.vr)={0.8+0.88*(vdd-1.5)}
+.nodeset v(iref)=0.95 v(pdiode)={vdd-1.1} v(xshaper.vr)={0.8+0.88*(vdd-1.5)}
 
 .control
 set wr_vecnames

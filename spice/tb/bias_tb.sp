@@ -7,7 +7,7 @@ iiref vdd iref 5u
 vref vref0 0 {vdd-0.8}
 rref vref0 vrefpz 5k
 
-xdut iref vrefpz vreff vgf nbias pbias vcas ibgain ibshaper ibdisc ibblh ibinj vdd 0 bias
+xdut iref pdiode vrefpz vreff vgf nbias pbias vcas ibgain ibshaper ibdisc ibblh ibinj vdd 0 bias
 
 * block inputs as 0.8 V sinks
 vgain ibgain 0 0.8

@@ -38,7 +38,7 @@ iiref vddbias iref 5u
 * The bias block sets vgf from the CSA input level, which the front end's replica gives
 * in the channel; here a bench source copies the input node.
 evrefpz vrefpz 0 in 0 1
-xbias iref vrefpz vreff vgf nbias pbias vcas ibgain ibshaper ibdisc ibblh ibinj vddbias 0 bias
+xbias iref pdiode vrefpz vreff vgf nbias pbias vcas ibgain ibshaper ibdisc ibblh ibinj vddbias 0 bias
 rbgain ibgain 0 100k
 rbshp ibshaper 0 100k
 rbdisc ibdisc 0 100k

@@ -35,7 +35,7 @@ vdd vdd 0 {vdd}
 vbsup vddbias 0 {vdd}
 iiref vddbias iref 5u
 vrefpz vrefpz 0 {vdd-0.65}
-xbias iref vrefpz vreff vgfb nbias pbias vcas ibgain ibshaper ibdisc ibblh ibinj vddbias 0 bias
+xbias iref pdiode vrefpz vreff vgfb nbias pbias vcas ibgain ibshaper ibdisc ibblh ibinj vddbias 0 bias
 rbgain ibgain 0 100k
 rbshp ibshaper 0 100k
 rbdisc ibdisc 0 100k
