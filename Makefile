@@ -70,7 +70,7 @@ build/layout/%.gds: layout/%.py layout/drawing.py
 	$(KLAYOUT_PYTHON) layout/$*.py
 
 layout-png: layout
-	$(KLAYOUT_PYTHON) layout/front_end_png.py
+	$(KLAYOUT_PYTHON) layout/pictures.py
 
 $(VENV)/stamp: requirements.txt
 	$(PYTHON) -m venv $(VENV)

@@ -12,12 +12,14 @@ rstrobe inj0 inj 50
 
 * DETECTOR, REMOVED FOR THE TEST-MODE RUN
 cdet in 0 3p
-* starting point of the operating point, as in benches/nodeset.inc but for the reference
-* nodes, whose seeds lost the Newton, gmin and source solutions of this deck at tt
+* starting point of the operating point, as in benches/nodeset.inc. With the bias leaf drawn
+* and no seeds on iref and pdiode, Newton, gmin and source stepping fail at slow and each of
+* the ten analyses falls back to a 50 ms transient.
 .nodeset v(in)={vdd-0.7} v(csaout)={vdd-0.7}
 .nodeset v(nbias)=1.3 v(pbias)={vdd-0.8} v(vcas)=2.1 v(vreff)={vdd-0.7}
 .nodeset v(xshaper.vr)={0.8+0.88*(vdd-1.5)} v(inj_plate)=1.4
 .nodeset v(xblh.vint)=0.8
+.nodeset v(iref)=0.95 v(pdiode)={vdd-1.1}
 
 * CHANNEL WITH A PROBE IN EACH LOOP
 * The blocks are wired as in the channel, but the CSA feedback, the gain-stage feedback

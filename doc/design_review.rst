@@ -6,7 +6,9 @@ plan. Each finding below is a fault shown with a failing case. A second reading 
 added two cases (S1, S2), and a review of the first transistor-level channel added R8 to R13.
 R14 to R18 are faults in the plan for the channel model and the sequencer, found before it
 was issued, and R19 to R28 come from one reader's review of the detailed plan for the
-model's equations, the sequencer's timing and the benches' checks.
+model's equations, the sequencer's timing and the benches' checks. R29 to R33 come from a
+review of the signed-off channel, and R34 to R39 are faults in the plan for drawing every
+block, the second peaking time and the peak-and-hold stage, found before it was issued.
 The fix is now part of the design, and the last column names the bench or run that covers it.
 Figures from those runs are in the design notes.
 
@@ -245,9 +247,8 @@ Figures from those runs are in the design notes.
        the count far below and far above, the monotonic check and an interpolated 50%
        point all still pass.
      - Binding (false pass)
-     - The scan fits an erf (``galdre.scurve.fit``) and its sigma must lie within a factor
-       of 2 of ENC times the gain, with thresholds at most 0.75 sigma apart near the 50%
-       point.
+     - The scan fits an erf (``galdre.scurve.fit``) and its sigma must lie within three of
+       its standard errors of ENC times the gain (a factor of 2 until R29).
      - ``sequencer`` (threshold scan)
    * - R26
      - A line that starts with ``Error`` or ``error:`` on the bench's output voids its run,
@@ -273,3 +274,85 @@ Figures from those runs are in the design notes.
        operating-point pass whose node voltages seed the later analyses as nodesets, and
        each DC sweep starts at the operating point and runs outwards.
      - ``model`` at slow
+   * - R29
+     - The S-curve read the noise at ``out`` 21% low (0.521 mV against 0.657 mV from the ENC
+       at the same corner) and accepted any ratio from 0.5 to 2. Ten points of 16 strobes
+       give the fitted sigma a standard error of about 16%, judging each point against its
+       own noisy pulses biases it by about 4%, and the holder's drift over a long point
+       widens the curve (1.67 times with fixed thresholds over points of 4 ms).
+     - Minor (tester procedure)
+     - Six points of 160 strobes with vth following the drift that a settling transient
+       recorded, a binomially weighted fit, the standard error printed (4.98%) and the sigma
+       judged within three of them. The largest value of the pulse top spreads within 1.6%
+       of the noise at one instant, so the tester procedure takes k = 1.00 +- 0.02.
+     - ``sequencer``; ``python3 -m galdre.scurve``; the design notes
+   * - R30
+     - Every line of the spectrum came out 0.93 keV wide, as the spectrum had no Fano term;
+       CdTe's Fano factor alone gives about 1.5 keV FWHM at 661.7 keV.
+     - Minor (datasheet)
+     - Each event's pair count scatters with the Fano factor (a parameter, 0.14 by
+       default), tested against 2.355 w (ENC^2 + F E/w)^0.5.
+     - ``tests/test_spectrum.py``
+   * - R31
+     - The threshold dispersion stretch row read 0.1035 fC over 16 samples with the front end
+       extracted, with no margin, and a sigma of 16 samples has a standard error of 18%.
+     - Stretch
+     - A per-device offset budget of the discriminator (1.66 mV, 0.033 fC) and of the holder,
+       and the figure with its 90% confidence interval from a longer run outside CI.
+     - ``dispersion``; the design notes
+   * - R32
+     - ``.ci/run`` took 87 CPU minutes on the signed-off channel, and drawing five more
+       leaves and two modes would take it past what a two-core machine runs in 120 minutes.
+     - Binding (CI time)
+     - A budget of 150 CPU minutes for the whole ``.ci/run``, measured as user and system
+       time and recorded with each landing.
+     - CI time in the design notes
+   * - R33
+     - Rd's current noise is 23% of the output noise power at fast and 85 C (42.8 e of
+       89.2 e). Not a fault against any limit, but it bounds the 1 us mode.
+     - Note
+     - The contributor table is recorded again with every leaf extracted.
+     - ``python3 -m galdre.noise_table`` on the noise run at fast
+   * - R34
+     - Drawing a leaf renames its inner nets, so the seeds of ``nodeset.inc``, the stability
+       bench's injections and the holder current read at two devices would miss, and ngspice
+       only warns about a seed on a missing node.
+     - Binding (false figures)
+     - Every net that a bench names inside a leaf is a port of it, the holder's current is
+       read in its leaf's own bench, and every post script and the model and sequencer
+       benches fail on a seed of a missing node.
+     - ``galdre.measure.check_names`` in every bench's post script
+   * - R35
+     - Exact halving misses the 1 us windows at slow: the extracted channel peaks about
+       100 ns late (1.21 us against 1.2), and bypassing part of Rd halves the 1.7% of gain
+       that its line capacitance adds.
+     - Binding (1 us rows)
+     - Centre the mode on the extracted cells and switch the shaper's capacitors, not its
+       resistors.
+     - Not built yet: the 1 us mode is on the pending list
+   * - R36
+     - The 1 us mode halves the holder's reach and steps the baseline by half the nulled
+       offset at each toggle.
+     - Binding (mode rows)
+     - A second, identical holder output stage enabled by ``tsel``.
+     - Not built yet: the 1 us mode is on the pending list
+   * - R37
+     - A signed ``ph_error`` of 1% of full scale passes a peak-and-hold stage blind to
+       0.25 fC, and a reset to a fixed level loses the bottom of each pulse.
+     - Binding (peak-and-hold rows)
+     - Track while ``ph_rst`` is high, read the pedestal at the same delay, take the
+       magnitude, and add ``ph_small``.
+     - Not built yet: the peak-and-hold stage is on the pending list
+   * - R38
+     - The new leaves and rows would take CI to 230 to 300 CPU minutes at the front end's
+       extraction cost.
+     - Binding (CI time)
+     - Few-finger MOS capacitors and few-segment filter resistors, the bias leaf drawn first
+       and its cost measured, shared transients.
+     - CI time in the design notes
+   * - R39
+     - At 1 us a hit near threshold lasts 50 to 100 ns, under one clock of the sequencer's
+       synchroniser.
+     - Binding (1 us S-curve)
+     - Take ``hit`` on its edge, or stretch it in the discriminator.
+     - Not built yet: the 1 us mode is on the pending list

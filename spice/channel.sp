@@ -16,25 +16,26 @@ xwires in pzin gout out vrefpz vreff vgf hit nbias pbias vcas ibgain ibshaper ib
 .ends channel
 
 * ESTIMATED WIRE LOADS
-* Only the routes outside the drawn front end are estimated here, since its own wiring
-* comes with its extracted netlist. The long runs are the shaper and reference nets
-* across the channel, and the bias lines. The stability bench instantiates the same
-* loads around its opened loops.
+* Every block is a drawn leaf whose own wiring comes with its extracted netlist, so only the
+* routes between leaves are estimated here: the length of each net on the floorplan in the
+* design notes, with a fifth more for bends and vias, times 0.07 fF/um for a 0.5 um wire on
+* Metal3 (the kit's area and fringe capacitance to substrate). The stability bench
+* instantiates the same loads around its opened loops.
 .subckt wire_loads in pzin gout out vrefpz vreff vgf hit nbias pbias vcas ibgain ibshaper ibdisc ibblh ibinj vss
-xwin in vss cparasitic c=30f
-xwpz pzin vss cparasitic c=20f
-xwgout gout vss cparasitic c=50f
-xwout out vss cparasitic c=60f
-xwref vrefpz vss cparasitic c=80f
-xwreff vreff vss cparasitic c=40f
-xwvgf vgf vss cparasitic c=40f
-xwhit hit vss cparasitic c=20f
-xwnbias nbias vss cparasitic c=30f
-xwpbias pbias vss cparasitic c=30f
-xwvcas vcas vss cparasitic c=30f
-xwbgain ibgain vss cparasitic c=30f
-xwbshp ibshaper vss cparasitic c=30f
-xwbdisc ibdisc vss cparasitic c=30f
-xwbblh ibblh vss cparasitic c=30f
-xwbinj ibinj vss cparasitic c=30f
+xwin in vss cparasitic c=30f         ; 60 um to the injection and 300 um to the detector bump
+xwpz pzin vss cparasitic c=8f        ; 100 um, front end to the holder below it
+xwgout gout vss cparasitic c=5f      ; 60 um, front end to shaper
+xwout out vss cparasitic c=65f       ; 770 um, shaper to discriminator and back to the holder
+xwref vrefpz vss cparasitic c=25f    ; 300 um, front end to shaper divider and bias
+xwreff vreff vss cparasitic c=20f    ; 250 um, bias to front end
+xwvgf vgf vss cparasitic c=20f
+xwhit hit vss cparasitic c=5f        ; 50 um, discriminator to the channel's edge
+xwnbias nbias vss cparasitic c=20f
+xwpbias pbias vss cparasitic c=20f
+xwvcas vcas vss cparasitic c=20f
+xwbgain ibgain vss cparasitic c=20f
+xwbshp ibshaper vss cparasitic c=15f ; 200 um
+xwbdisc ibdisc vss cparasitic c=30f  ; 350 um, bias to discriminator
+xwbblh ibblh vss cparasitic c=12f    ; 150 um
+xwbinj ibinj vss cparasitic c=30f    ; 350 um, bias to injection
 .ends wire_loads

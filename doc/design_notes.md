@@ -248,3 +248,69 @@ Failures met while building them:
 - The scan's clock now comes from a smooth source under a 40 ns step ceiling instead of a pulse source, as in the function bench, which took the bench from 328 s in that CI to 259 s alone (sim sequencer, tt).
 - `.ci/run` on a clean clone of commit 5fa7296 with an empty HOME, with nothing else running, was green in 32 min 0 s on 8 cores: SIGNOFF PASS for both configurations, all 20 rows met and all four faults caught. That is over the 30 minutes that CI aims at. Its spec stage took 1290 s and its faults stage 580 s. signoff divides the cores among the faults, two each for three faults, so the model fault's three corners run two at a time: tt (216 s) and then fast (310 s) in the last CI but one. Cutting this further was not tried.
 
+
+## Every block drawn
+
+The shaper, the baseline holder, the discriminator, the injection and the bias block are drawn as leaves like the front end, each by its own script under `layout/` from the kit's PCells, with the helpers that every script uses in `layout/drawing.py`. Each leaf has its own configuration in `signoff/` with DRC, LVS, extraction and one row, and its layout key in `signoff/galdre.toml`, so the channel's benches simulate its extracted netlist. The nets that a bench names inside a leaf are ports of it (`pdiode` of bias, `plate` of injection, `vint` of blh, `vr`, `vrdiv`, `sum` and `vbuf` of shaper), and every post script and the model and sequencer benches fail on a seed of a node that does not exist.
+
+### Bias, drawn first
+
+- The ten 15 pF MOS capacitors are two fingers each, 341 um wide (340 um came out 0.3% low), and each filter resistor is two folded rhigh segments. A comparison deck of old and new parts gave every resistance and capacitance within 0.03% at the three corners. The block would have extracted about 450 MOS fingers and 51 resistors; it extracts 84 PMOS, 49 NMOS, 8 rhigh and 3 rppd.
+- The extracted bias leaf still makes a channel time point 1.55 times as costly as its schematic (one 0 pA channel run at tt, 27.5 s against 17.8 s of analysis with the same 1095 time points). Removing the 292 parasitic capacitors or the dummies did not change it. The cost is the 43 multi-finger MOS instances becoming 133 fingers, most of them unit fingers that the common-centroid mirror row needs.
+- DRC failures met while drawing: Metal1 area of the pull-up chain's inner strips (M1.d, pads added), P+ in the 170 um capacitor wells more than 20 um from a well tie (LU.a, an ntap column beside every capacitor), a dummy gate tie 0.18 um from a drain strip (M1.b), and ties outside the drawn well (LU.a, NW.b1, NBL.c and NBL.d, wells drawn over the ties). One run shorted vreff, vcas and vss, because a capacitor group's gate drop landed on the next tie (LVS, the groups stepped past their ties). rshift came out 0.14% low because two segments have fewer contacts, and each leg was lengthened by 0.27 um.
+- Row `bias_current_error` (signoff/bias.toml): 3.13, 2.40 and 3.83% at tt, slow and fast against 5%.
+
+### Injection
+
+- `in` leaves Cinj's top plate on TopMetal2 between two vss strips, over a vss TopMetal1 frame and a vss Metal5 floor, and Cinj sits about 30 um from the level shifter and drivers. In the extracted netlist `in` couples only to `plate` (0.417 fF) and to vss (4.3 fF). The plate capacitor's plates are swapped so that its vss top plate shields `plate`.
+- The first row bench read +1.25% on the schematic, because `meas integ` on the sampled current lost part of the reference's 5 ns edge. Each source current is now copied onto 1 fF and integrated by the simulator, which gives -0.200%, as a 0.1 ns step does.
+- `in` first left on TopMetal1 across Cinj's Metal5 margin, which coupled 0.486 fF to `plate` (about +1%). On TopMetal2 it is 0.417 fF. The rest is the kit's MIM cell itself, the edge of its top plate over the bottom plate's margin, and it is most of the leaf's error.
+- DRC failures met: NW.e1 (ties 0.5 um inside the well, moved to 0.7 um), TM1.a (a sliver of the vss strip over the plate capacitor), M1.b (a notch between a dummy's gate riser and the tie's Metal1).
+- Row `injection_charge` (signoff/injection.toml): +0.642, +0.563 and +0.739% at tt, slow and fast against +-1%, against -0.20% on the schematic.
+
+### Discriminator
+
+- Offset budget (R31), from the kit's mismatch model (7.0 mV um for sg13_hv NMOS, 4.5 mV um for PMOS; a 40-sample Monte Carlo of the block gave 1.64 mV of trip sigma against 1.66 mV predicted), as the shift of the upper trip at `inp` per millivolt on each gate:
+
+| Device | W/L (um) | sigma Vt (mV) | Gain to the input | Offset (mV) | Share |
+|---|---|---|---|---|---|
+| xmi1a, xmi1b, xmi2a, xmi2b, each | 20/1 | 1.57 | 0.50 | 0.79 | 22.6% each |
+| xml1 | 3/3 | 1.50 | 0.04 | 0.06 | 0.1% |
+| xml2 | 3/3 | 1.50 | 0.25 | 0.37 | 4.9% |
+| xml3 | 3.36/3 | 1.42 | 0.25 | 0.36 | 4.6% |
+| xml4 | 3.36/3 | 1.42 | 0.05 | 0.07 | 0.2% |
+| discriminator | | | | 1.66 (0.033 fC) | |
+
+- The input pair holds 90% of the variance, and its area is held by the input capacitance. Longer loads were tried: 6u/6u took 0.25 mV off the loads' part but raised the delay from 117 to 319 ns and the hysteresis to 6.7 mV, and 2u/4.5u raised the input capacitance to 108 fF. Every W and L was kept, and each load became two fingers for the common centroid.
+- The discriminator is not what sets the channel's dispersion. With 16 samples at tt the figure stayed at 0.1035 fC (front end extracted) and 0.0651 fC (all schematic) after the change. The rest of the channel's figure is 2.8 mV on the schematic and 4.6 mV with the front end extracted, above the whole 3.47 mV that 0.07 fC allows, and one sample trips 14.7 mV off (sim dispersion, tt). With the discriminator drawn it read 0.0780 fC, but only its own draws changed (the other samples correlate at 0.85), so that is a redraw and not a better match.
+- DRC failure met: NW.e1, the wells enclosed the ties by 0.3 um where 0.62 um is needed inside ThickGateOx.
+- Row `discriminator_hysteresis` (signoff/discriminator.toml): 5.47, 4.24 and 6.43 mV at tt, slow and fast against 3 to 8 mV.
+
+## S-curve noise (R29)
+
+The sequencer bench's S-curve read 0.521 mV of noise at `out` against 0.657 mV from the ENC at the same corner and temperature (tt, 27 C, 82.4 e from the noise deck). Three causes were weighed:
+
+- The largest value of the noisy pulse top, on which a continuous-time discriminator fires, has a spread within 1.6% of the noise at one instant for a pulse of 30 noise sigmas or more (`python3 -m galdre.scurve`, a CR-RC2 response with tau of 0.96 us and white parallel or series noise, 20000 trials each). The bench's pulse is about 300 sigmas, where the top is so sharply curved that the noise at its peak decides.
+- Binomial scatter. A Monte Carlo of the old scan (ten points of 16 strobes, each judged against the mean of its own pulses, 2000 scans through `galdre.scurve.fit`) gives a mean of 0.96 of the true sigma and a spread of 16%. The 0.521 mV reading is 1.3 of those standard errors below, and the 4% bias comes from judging each point against its own noisy pulses.
+- The holder's drift. A first rebuild with six points of 160 strobes and fixed thresholds read 1.098 mV, 1.67 times the noise, because the holder's pulse height climbs over 10 ms of strobes (its loop's time constant is 3.6 ms) and a point of 4 ms spread its count over that drift (sim sequencer, tt, run folder build/runs/seq_r29, first attempt).
+
+The bench now records the drift in a first transient of 450 strobes far below the threshold, and each point's threshold follows it at a fixed distance from the pulse height. The six points lie from -1.8 to +1.8 expected sigmas, 160 strobes each, two points a transient of about 11 ms, each with its own noise seed, because the co-simulation's time goes wrong after about 15 ms. The fit is now weighted by each point's binomial spread, and the bench prints sigma's standard error from the binomial information of the points and judges the fitted sigma within three of them. The S-curve reads 0.690 +- 0.034 mV (4.98%) against 0.657 mV, a ratio of 1.05 +- 0.05 (sim sequencer, tt, run folder build/runs/seq_r29). The bench took 7 min 6 s and 6.9 CPU minutes, against 4.3 CPU minutes before.
+
+## Line spectrum (R30)
+
+The spectrum now draws each event's pairs with a variance of F times their number before adding the electronic noise, with F = 0.14 for CdTe as the IDeF-X HD paper assumed in its section on spectroscopy. The tests check each line's FWHM against 2.355 w (ENC^2 + F E/w)^0.5 at F = 0.14 and 0.3. At 661.66 keV the pair statistics alone give 1.51 keV FWHM.
+
+## Floorplan and the routes between leaves
+
+Until the channel is assembled as one macro, the routes between leaves are estimated from this floorplan (leaf sizes from their GDS, um, origin at the lower left):
+
+| Leaf | x | y | Size |
+|---|---|---|---|
+| injection | 0 to 71 | 280 to 348 | 70.8 x 68.2 |
+| front_end | 80 to 282 | 280 to 423 | 201.5 x 143.4 |
+| shaper | 290 to 816 | 280 to 526 | 526 x 246 |
+| discriminator | 825 to 904 | 280 to 337 | 78.5 x 57.2 |
+| blh | 80 to 302 | 142 to 272 | 222 x 130 |
+| bias | 310 to 747 | 0 to 272 | 437.4 x 271.6 |
+
+The signal runs left to right along the top row. The holder sits under the front end, so that `pzin`, the gain stage's virtual ground, stays short, and `out` runs back to it from the shaper's output, which it can drive. Each net's length on this plan, with a fifth more for bends and vias, times 0.07 fF/um (a 0.5 um Metal3 wire, from the kit's area and fringe capacitance of 12 aF/um2 and 31 aF/um) gives the loads in `spice/channel.sp`: `in` 30 fF (with about 300 um to the detector's bump pad above the channel), `out` 65 fF, the bias lines to the discriminator and the injection 30 fF, the other bias and reference lines 12 to 25 fF, and `pzin`, `gout` and `hit` 5 to 8 fF. Before the leaves were drawn these were 20 to 80 fF guesses. `pdiode` and `inj_plate` are ports only so that the benches can seed them, and have no route.
