@@ -28,17 +28,20 @@ optran 1 1 1 10u 50m 0
 echo "galdre: long transient operating point"
 set wr_vecnames
 set wr_singlescale
-save v(out) v(xchannel.gout) v(xchannel.pzin) v(xchannel.csaout) v(in)
+save v(out) v(xchannel.gout) v(xchannel.pzin) v(xchannel.csaout) v(in) v(xchannel.vint)
 tran 20n 20u
-* holder current into pzin at the end of the run
-let iblh = (@n.xchannel.xblh.xmp6.nsg13_hv_pmos[ids] - @n.xchannel.xblh.xmn5.nsg13_hv_nmos[ids])*1e9
-echo "blh_current_0pa_na = $&iblh"
+* holder's integrator at the end of the run
+* Its output current has no node of its own once the holder is extracted, so the
+* integrator's level is printed. The current against the holder's input is the leaf's
+* own row.
+let blh_vint = v(xchannel.vint)[length(time)-1]
+echo "blh_vint_0pa_v = $&blh_vint"
 wrdata baseline_0.txt v(out) v(xchannel.gout) v(xchannel.pzin) v(xchannel.csaout) v(in)
 alter ileakage dc = 2e-11
 alter @isignal[pulse] = [ 0 0 10u 1n 1n 9n 1 ]
 tran 20n 20u
-let iblh = (@n.xchannel.xblh.xmp6.nsg13_hv_pmos[ids] - @n.xchannel.xblh.xmn5.nsg13_hv_nmos[ids])*1e9
-echo "blh_current_20pa_na = $&iblh"
+let blh_vint = v(xchannel.vint)[length(time)-1]
+echo "blh_vint_20pa_v = $&blh_vint"
 wrdata baseline_2e-11.txt v(out) v(xchannel.gout) v(xchannel.pzin) v(xchannel.csaout) v(in)
 .endc
 .end

@@ -17,7 +17,7 @@ cdet in 0 3p
 .nodeset v(in)={vdd-0.7} v(csaout)={vdd-0.7}
 .nodeset v(nbias)=1.3 v(pbias)={vdd-0.8} v(vcas)=2.1 v(vreff)={vdd-0.7}
 .nodeset v(xshaper.vr)={0.8+0.88*(vdd-1.5)} v(inj_plate)=1.4
-.nodeset v(xblh.vint)=0.8
+.nodeset v(vint)=0.8
 
 * CHANNEL WITH A PROBE IN EACH LOOP
 * The blocks are wired as in the channel, but the CSA feedback, the gain-stage feedback
@@ -25,7 +25,7 @@ cdet in 0 3p
 xbias iref vrefpz vreff vgf nbias pbias vcas ibgain ibshaper ibdisc ibblh ibinj vdd 0 bias
 xfe in csaout csafb pzin gout gfb vrefpz vreff vgf nbias pbias vcas ibgain vdd 0 front_end
 xshaper gout out vrefpz vbl ibshaper vdd 0 shaper
-xblh blhin vbl pzin ibblh vdd 0 blh
+xblh blhin vbl pzin vint ibblh vdd 0 blh
 xdisc out vth hit ibdisc vdd vddd 0 discriminator
 xinj in inj_plate inj vinj_hi vinj_lo ibinj vdd vddd 0 injection
 cload out 0 1p

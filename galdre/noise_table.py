@@ -20,6 +20,7 @@ from galdre.post import ELECTRON, pulse
 
 EXTRACTED_CELLS = {
     "xfe": ("front_end", ["spice/front_end.sp", "spice/csa.sp", "spice/pz_gain.sp"]),
+    "xblh": ("blh", ["spice/blh.sp"]),
 }
 
 

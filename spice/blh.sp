@@ -1,6 +1,6 @@
 * Baseline holder of the Galdre channel
 
-.subckt blh out vbl pzin ib vdd vss
+.subckt blh out vbl pzin vint ib vdd vss
 
 * BIAS DIVIDER, 1 UA TO 10 NA AND 2 NA
 * All bias devices are long and in weak inversion. Ratios come from finger counts and,
@@ -17,14 +17,19 @@ xmpt1e tail1 pb t1d vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.
 
 * INTEGRATING TRANSCONDUCTOR
 * Symmetric OTA with a 6:1 division at the output, so the integrator sees about 4.5 nS.
-xmi1 d1 out tail1 vdd sg13_hv_pmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u       ; large area for 0.5 mV offset
-xmi2 d2 vbl tail1 vdd sg13_hv_pmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmd1 d1 d1 vss vss sg13_hv_nmos w=12u l=10u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u    ; six units
-xmd2 d2 d2 vss vss sg13_hv_nmos w=12u l=10u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
-xmn1 p3 d1 vss vss sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u            ; one unit
-xmn2 vint d2 vss vss sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmp3 p3 p3 vdd vdd sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmp4 vint p3 vdd vdd sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Its input offset is the held baseline's. Every device runs in weak inversion, so each
+* one's threshold mismatch reaches out nearly one to one, and the areas below hold the
+* holder's share of the threshold dispersion to 1.35 mV sigma. The pair is drawn as two
+* fingers a side, ABBA, and each NMOS mirror as six diode units and one output unit of
+* one size.
+xmi1 d1 out tail1 vdd sg13_hv_pmos w=14u l=14u ng=2 as=4.76p ad=4.76p ps=29.36u pd=29.36u     ; 0.32 mV sigma Vt
+xmi2 d2 vbl tail1 vdd sg13_hv_pmos w=14u l=14u ng=2 as=4.76p ad=4.76p ps=29.36u pd=29.36u
+xmd1 d1 d1 vss vss sg13_hv_nmos w=24u l=20u ng=6 as=8.16p ad=8.16p ps=52.08u pd=52.08u       ; six 4u/20u units, 0.32 mV
+xmd2 d2 d2 vss vss sg13_hv_nmos w=24u l=20u ng=6 as=8.16p ad=8.16p ps=52.08u pd=52.08u
+xmn1 p3 d1 vss vss sg13_hv_nmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u               ; one unit, 0.78 mV, the largest share
+xmn2 vint d2 vss vss sg13_hv_nmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmp3 p3 p3 vdd vdd sg13_hv_pmos w=5u l=25u as=1.7p ad=1.7p ps=10.68u pd=10.68u               ; 0.40 mV
+xmp4 vint p3 vdd vdd sg13_hv_pmos w=5u l=25u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * INTEGRATOR, 6.5 PF
 * Returned to vbl, so vint starts near its working point at power-up.

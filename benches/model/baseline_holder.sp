@@ -18,11 +18,11 @@ vstepsource step 0 pwl(0 0 100u 0 101u {blh_step} 3m {blh_step})
 eout out vbl_shift servo 0 1
 vac vbl_shift vstep dc 0 ac 0
 estep2 vstep vbl step 0 1
-xblh out vbl pzin ibblh vdd 0 blh
+xblh out vbl pzin vint ibblh vdd 0 blh
 cload out 0 1p       ; the benches' load on out
 
 .nodeset v(nbias)=1.3 v(pbias)={vdd-0.8} v(vcas)=2.1 v(vreff)={vdd-0.7}
-.nodeset v(iref)=0.95 v(xbias.pdiode)={vdd-1.1} v(out)=0.8 v(xblh.vint)=0.8
+.nodeset v(iref)=0.95 v(xbias.pdiode)={vdd-1.1} v(out)=0.8 v(vint)=0.8
 
 .options sparse
 
@@ -32,7 +32,7 @@ set wr_singlescale
 optran 1 1 1 10u 50m 0
 echo "galdre: long transient operating point"
 op
-print v(out) v(vbl) i(vpz) v(xblh.vint) > holder_point.txt
+print v(out) v(vbl) i(vpz) v(vint) > holder_point.txt
 
 * TRANSCONDUCTANCE
 alter vac acmag=1
@@ -48,6 +48,6 @@ wrdata holder_curve.txt i(vpz) v(out)
 * LARGE STEP, SERVO HELD
 alter hsense gain=1e8
 tran 1u 2m 0 2u
-wrdata holder_step.txt i(vpz) v(out) v(xblh.vint)
+wrdata holder_step.txt i(vpz) v(out) v(vint)
 .endc
 .end

@@ -16,7 +16,7 @@ vbl vbl 0 0.8
 vth vth 0 2.5        ; above any pulse, so the latch stays low
 vpz pzin 0 dc {vpz_q}
 xdisc out vth hit ibdisc vdd vddd 0 discriminator
-xblh out vbl pzin ibblh vdd 0 blh
+xblh out vbl pzin vint ibblh vdd 0 blh
 cout out 0 1.06p     ; the benches' 1 pF and the 60 fF wire of out
 chit hit 0 20f       ; wire of hit
 

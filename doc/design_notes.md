@@ -45,7 +45,7 @@ Failures met while closing the corners and drawing the front end:
 - **The extracted runs were slow, and the last landing's CI timed out.** Every finger of the drawn cell is its own device in the extracted netlist, which costs about three times the schematic's CPU a time point. The step ceilings of the benches were raised where the figures did not move (CI time, below).
 - **Operating points after C2 was resized.** One mismatch sample of `testmode` at slow that had converged by the transient fallback failed Newton, gmin and source stepping and the transient's first point ("trouble with node iref"). Seeds on iref and the PMOS diode that it feeds, at 0.85 V and vdd - 1.0 V, converged it at the first Newton solution but lost every operating point of `linearity` at slow (ten fallbacks, 16 CPU minutes for one run); seeds near the slow levels, 0.95 V and vdd - 1.1 V, converged both (copies of both runs, operating point only). The same seeds lost every operating point of `stability` at tt on the schematic, so that deck keeps the older seeds. Four runs of the extracted run still needed the transient fallback, all at slow: channel and leakage with 0 pA, baseline, and one testmode sample; the sign-off's notes name those benches. The baseline shift at slow reads 0.059% after it, against 0.002% at tt, which is the fallback's residue of under 1 mV noted above.
 - **Block testbenches lost their figures under KLU.** With the channel's solver options (KLU, abstol 1e-13, rshunt) in the block configurations, ngspice refused `.noise` ("not (yet) supported with 'option KLU'") in csa_noise_tb and shaper_tb, and discriminator_tb stopped at its first edge ("timestep too small", trouble with its drive source) at every corner (make crossings). The block configurations are back on the default solver with gear and reltol 1e-4; the CSA noise bench's solver comment says why.
-- **Threshold dispersion larger with the drawn cell.** The stretch row reads 0.1035 fC with the extracted front end against 0.065 fC on the schematic, with the same 16 samples' seed (extracted run, and sim dispersion, tt, `--schematic`). A second seed gave 0.0735 extracted and 0.0486 schematic (`--seed 2`), so the extracted draws run about 1.5 times the schematic's. The trip level is the held baseline plus the discriminator's offset, and neither block is in the drawn cell; the cause was not found, and the row stays on the pending list as a stretch row.
+- **Threshold dispersion larger with the drawn cell.** The stretch row read 0.1035 fC with the extracted front end against 0.065 fC on the schematic, with the same 16 samples' seed (extracted run, and sim dispersion, tt, `--schematic`), and 0.0735 against 0.0486 with `--seed 2`. The seed does not give the holder and the discriminator the same draws in the two runs, because the extracted front end, which comes first in the netlist, holds more devices. With the discriminator drawn as well the row read 0.078 fC (sim dispersion, tt). Per sample, the held baseline sat within 0.2 mV of the holder's first-stage threshold draws times their gains, and its spread (3.7 mV) was most of the trip's (3.7 mV, of which the discriminator 1.7 mV). The largest parts came from the holder's one-unit mirror outputs (2u/10u, 2.6 mV together) and its PMOS mirror (1.3 mV). No sample's output stage saturated: the samples asked for -4.9 to +6.6 nA of its 10.8 nA. The first stage was resized for 1.35 mV of offset, with the share of each device beside it in the netlist, and the row reads 0.047 fC with the same draws (sim dispersion, tt).
 - **CSA testbenches set vgf from a table of supplies.** At ff, 85 C and 3.0 V the table picked the cold value, the reset transistor conducted microamperes, and csa_noise_tb read 651 e (make crossings). The CSA testbenches now take vgf from the bias block, fed with the CSA input level. csa_ac_tb also printed phase margins of 446 degrees, because its formula did not wrap the phase, which it now does.
 - **Bench mechanics.** Two `signoff sim` runs of one bench at two corners at once share a run folder, and the second empties the first.
 
