@@ -7,7 +7,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CROSSINGS := ss_cold_3v0,ss_cold_3v6,ff_hot_3v0,ff_hot_3v6_rc_wcs,ss_cold_3v0_rc_bcs
 CROSSING_CONFIGS := benches/crossings.toml spice/tb/crossings.toml
 CROSSING_JOBS ?= 2
-LEAVES := front_end injection
+LEAVES := front_end injection shaper
 GDS := $(LEAVES:%=build/layout/%.gds)
 
 .PHONY: function test signoff bench crossings layout layout-png model sequencer linearity flow clean

@@ -4,7 +4,7 @@
 * They are started near their expected levels; the solution itself is not changed.
 .nodeset v(in)={vdd-0.7} v(xchannel.csaout)={vdd-0.7}
 .nodeset v(xchannel.nbias)=1.3 v(xchannel.pbias)={vdd-0.8} v(xchannel.vcas)=2.1 v(xchannel.vreff)={vdd-0.7}
-.nodeset v(xchannel.xshaper.vr)={0.8+0.88*(vdd-1.5)} v(xchannel.inj_plate)=1.4
+.nodeset v(xchannel.shaper_vr)={0.8+0.88*(vdd-1.5)} v(xchannel.inj_plate)=1.4
 .nodeset v(xchannel.xblh.vint)=0.8
 * The reference diode and the PMOS diode it feeds, near their levels at slow (0.964 V and
 * vdd - 1.115 V): without them one mismatch sample of testmode at slow failed Newton, gmin

@@ -16,15 +16,18 @@ cdet in 0 3p
 * nodes, whose seeds lost the Newton, gmin and source solutions of this deck at tt
 .nodeset v(in)={vdd-0.7} v(csaout)={vdd-0.7}
 .nodeset v(nbias)=1.3 v(pbias)={vdd-0.8} v(vcas)=2.1 v(vreff)={vdd-0.7}
-.nodeset v(xshaper.vr)={0.8+0.88*(vdd-1.5)} v(inj_plate)=1.4
+.nodeset v(shaper_vr)={0.8+0.88*(vdd-1.5)} v(inj_plate)=1.4
 .nodeset v(xblh.vint)=0.8
+* With the shaper extracted, every solution failed at tt and the 50 ms transient left the
+* CSA 20 dB short of its loop gain at 1 kHz, until pzin, gout and out were seeded too.
+.nodeset v(pzin)={vdd-0.7} v(gout)={vdd-0.7} v(out)=0.8
 
 * CHANNEL WITH A PROBE IN EACH LOOP
 * The blocks are wired as in the channel, but the CSA feedback, the gain-stage feedback
 * and the holder input each pass through a probe source for Middlebrook's double injection.
 xbias iref vrefpz vreff vgf nbias pbias vcas ibgain ibshaper ibdisc ibblh ibinj vdd 0 bias
 xfe in csaout csafb pzin gout gfb vrefpz vreff vgf nbias pbias vcas ibgain vdd 0 front_end
-xshaper gout out vrefpz vbl ibshaper vdd 0 shaper
+xshaper gout out vrefpz vbl ibshaper shaper_sum shaper_vr shaper_vrdiv shaper_vbuf vdd 0 shaper
 xblh blhin vbl pzin ibblh vdd 0 blh
 xdisc out vth hit ibdisc vdd vddd 0 discriminator
 xinj in inj_plate inj vinj_hi vinj_lo ibinj vdd vddd 0 injection
@@ -39,8 +42,8 @@ ipgain 0 gout dc 0 ac 0
 vpblh blhin out dc 0 ac 0
 ipblh 0 out dc 0 ac 0
 * test currents into the positive inputs of the shaper amplifiers
-ipshp 0 xshaper.vr dc 0 ac 0
-ipbuf 0 xshaper.vrdiv dc 0 ac 0
+ipshp 0 shaper_vr dc 0 ac 0
+ipbuf 0 shaper_vrdiv dc 0 ac 0
 
 .control
 * A failed Newton solution falls back to a 50 ms transient with all sources on, which
@@ -143,7 +146,7 @@ alter ipblh acmag = 0
 * h = T/(1 + T), so T = h/(1 - h) for a purely differential amplifier.
 alter ipshp acmag = 1
 ac dec 20 1k 1g
-let h = v(xshaper.sum)/v(xshaper.vr)
+let h = v(shaper_sum)/v(shaper_vr)
 let tshp = h/(1 - h)
 let tdb = db(tshp)
 let tph = 180/pi*cph(tshp)
@@ -154,7 +157,7 @@ set pm_shp = "$&pm"
 alter ipshp acmag = 0
 alter ipbuf acmag = 1
 ac dec 20 1k 1g
-let h = v(xshaper.vbuf)/v(xshaper.vrdiv)
+let h = v(shaper_vbuf)/v(shaper_vrdiv)
 let tbuf = h/(1 - h)
 let tdb = db(tbuf)
 let tph = 180/pi*cph(tbuf)

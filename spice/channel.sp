@@ -5,7 +5,7 @@
 * BLOCKS
 xbias iref vrefpz vreff vgf nbias pbias vcas ibgain ibshaper ibdisc ibblh ibinj vdd vss bias
 xfe in csaout csaout pzin gout gout vrefpz vreff vgf nbias pbias vcas ibgain vdd vss front_end
-xshaper gout out vrefpz vbl ibshaper vdd vss shaper
+xshaper gout out vrefpz vbl ibshaper shaper_sum shaper_vr shaper_vrdiv shaper_vbuf vdd vss shaper
 xblh out vbl pzin ibblh vdd vss blh
 xdisc out vth hit ibdisc vdd vddd vss discriminator
 xinj in inj_plate inj vinj_hi vinj_lo ibinj vdd vddd vss injection

@@ -12,7 +12,7 @@ isignal in 0 dc 0 ac 1
 
 * FRONT END WITH ITS NEXT STAGE
 xfe in csaout csaout pzin gout gout vrefpz vreff vgf nbias pbias vcas ibgain vdd 0 front_end
-xshaper gout out vrefpz vbl ibshaper vdd 0 shaper
+xshaper gout out vrefpz vbl ibshaper shaper_sum shaper_vr shaper_vrdiv shaper_vbuf vdd 0 shaper
 vbl vbl 0 0.8
 cout out 0 1.06p     ; the benches' 1 pF and the 60 fF wire of out
 cwin in 0 30f        ; wire loads of the channel, written here and not taken from channel.sp
@@ -28,7 +28,7 @@ gservo pzin 0 servo 0 1e-4   ; loop gain about 900 through Rd and the shaper
 ipz pzin 0 dc 0
 
 .nodeset v(in)={vdd-0.7} v(csaout)={vdd-0.7} v(nbias)=1.3 v(pbias)={vdd-0.8} v(vcas)=2.1 v(vreff)={vdd-0.7}
-.nodeset v(iref)=0.95 v(xbias.pdiode)={vdd-1.1} v(xshaper.vr)={0.8+0.88*(vdd-1.5)}
+.nodeset v(iref)=0.95 v(xbias.pdiode)={vdd-1.1} v(shaper_vr)={0.8+0.88*(vdd-1.5)}
 
 .control
 set wr_vecnames

@@ -11,7 +11,7 @@ vin in 0 dc {vgout_q} ac 0
 vref vrefpz 0 dc {vrefpz_q}
 
 * SHAPER WITH THE CHANNEL'S LOADS ON OUT
-xshaper in out vrefpz vbl ibshaper vdd 0 shaper
+xshaper in out vrefpz vbl ibshaper shaper_sum shaper_vr shaper_vrdiv shaper_vbuf vdd 0 shaper
 vbl vbl 0 0.8
 vth vth 0 2.5        ; above any pulse, so the latch stays low
 vpz pzin 0 dc {vpz_q}
@@ -21,7 +21,7 @@ cout out 0 1.06p     ; the benches' 1 pF and the 60 fF wire of out
 chit hit 0 20f       ; wire of hit
 
 .nodeset v(nbias)=1.3 v(pbias)={vdd-0.8} v(vcas)=2.1 v(vreff)={vdd-0.7}
-.nodeset v(iref)=0.95 v(xbias.pdiode)={vdd-1.1} v(xshaper.vr)={0.8+0.88*(vdd-1.5)}
+.nodeset v(iref)=0.95 v(xbias.pdiode)={vdd-1.1} v(shaper_vr)={0.8+0.88*(vdd-1.5)}
 
 .control
 set wr_vecnames

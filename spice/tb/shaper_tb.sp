@@ -31,14 +31,14 @@ ecopy drive ref cr ref 1
 rdrive drive in 10
 
 * DUT AND LOAD
-xdut in out vrefpz vbl ib vdd 0 shaper
+xdut in out vrefpz vbl ib sum vr vrdiv vbuf vdd 0 shaper
 cload out 0 1p
 cgate out 0 50f
 
 * LOOP PROBES
 * AC current into each amplifier's non-inverting input, so T = h/(1-h) from the inverting input without breaking the loop
-iprobe1 0 xdut.vr dc 0 ac 0
-iprobe2 0 xdut.vrdiv dc 0 ac 0
+iprobe1 0 vr dc 0 ac 0
+iprobe2 0 vrdiv dc 0 ac 0
 
 .control
 set numdgt=6
@@ -50,7 +50,7 @@ let supply_ua = -1e6*i(vdd)
 let ivbl_ua = 1e6*i(vbl0)
 let ivrefpz_ua = 1e6*(v(ref)-v(vrefpz))/10
 let iin_ua = 1e6*(v(drive)-v(in))/10
-let vr_v = v(xdut.vr)
+let vr_v = v(vr)
 echo "offset_mv = $&offset_mv"
 echo "supply_ua = $&supply_ua"
 echo "ivbl_ua = $&ivbl_ua"
@@ -68,7 +68,7 @@ echo "offset_worst_mv = $&offset_worst_mv"
 * LOOP GAIN
 alter @iprobe1[acmag] = 1
 ac dec 40 100 100meg
-let h1 = v(xdut.sum)/v(xdut.vr)
+let h1 = v(sum)/v(vr)
 let t1 = h1/(1-h1)
 let t1db = db(t1)
 let t1ph = 180/pi*cph(t1)
@@ -83,7 +83,7 @@ alter @iprobe1[acmag] = 0
 
 alter @iprobe2[acmag] = 1
 ac dec 40 100 100meg
-let h2 = v(xdut.vbuf)/v(xdut.vrdiv)
+let h2 = v(vbuf)/v(vrdiv)
 let t2 = h2/(1-h2)
 let t2db = db(t2)
 let t2ph = 180/pi*cph(t2)
