@@ -4,7 +4,7 @@
 * They are started near their expected levels; the solution itself is not changed.
 .nodeset v(in)={vdd-0.7} v(xchannel.csaout)={vdd-0.7}
 .nodeset v(xchannel.nbias)=1.3 v(xchannel.pbias)={vdd-0.8} v(xchannel.vcas)=2.1 v(xchannel.vreff)={vdd-0.7}
-.nodeset v(xchannel.xshaper.vr)={0.8+0.88*(vdd-1.5)} v(xchannel.inj_plate)=1.4
+.nodeset v(xchannel.shaper_vr)={0.8+0.88*(vdd-1.5)} v(xchannel.inj_plate)=1.4
 .nodeset v(xchannel.vint)=0.8
 * The output at its baseline: with the drawn holder the channel deck at tt and 0 pA failed
 * every stepping method and fell back to the long transient. A seed on pzin as well lost
