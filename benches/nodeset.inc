@@ -10,6 +10,9 @@
 * every stepping method and fell back to the long transient. A seed on pzin as well lost
 * the same deck at 20 pA.
 .nodeset v(out)=0.8
+* The gain-stage output near its level: with every leaf drawn, one dispersion sample at tt
+* lost its transient operating point ("timestep too small") without it.
+.nodeset v(xchannel.gout)={vdd-0.7}
 * The reference diode and the PMOS diode it feeds, near their levels at slow (0.964 V and
 * vdd - 1.115 V): without them one mismatch sample of testmode at slow failed Newton, gmin
 * and source stepping and the transient's first point ("trouble with node iref"). Seeds of

@@ -21,6 +21,10 @@ from galdre.post import ELECTRON, pulse
 EXTRACTED_CELLS = {
     "xfe": ("front_end", ["spice/front_end.sp", "spice/csa.sp", "spice/pz_gain.sp"]),
     "xblh": ("blh", ["spice/blh.sp"]),
+    "xbias": ("bias", ["spice/bias.sp"]),
+    "xshaper": ("shaper", ["spice/shaper.sp"]),
+    "xdisc": ("discriminator", ["spice/discriminator.sp"]),
+    "xinj": ("injection", ["spice/injection.sp"]),
 }
 
 
