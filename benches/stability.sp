@@ -72,8 +72,9 @@ let tdb = db(tcsa)
 let tph = 180/pi*cph(tcsa)
 meas ac csa_fu_det when tdb=0 fall=1
 meas ac csa_ph_det find tph when tdb=0 fall=1
-* The loop gain at 1 kHz shows that the probe opens the loop in the extracted cell: about
-* 30 dB there against 33 dB on the schematic at tt (design notes, R11).
+* The loop gain well below unity shows that the probe opens the loop in the extracted cells:
+* for the CSA about 30 dB at 1 kHz against 33 dB on the schematic at tt (design notes, R11);
+* each other loop prints its own below.
 meas ac csa_loop_gain_db find tdb at=1e3
 set csa_t1k = "$&csa_loop_gain_db"
 let pm = 180 + csa_ph_det - 360*floor((csa_ph_det + 180)/360)
@@ -118,6 +119,8 @@ let tdb = db(tgain)
 let tph = 180/pi*cph(tgain)
 meas ac gain_fu when tdb=0 fall=1
 meas ac gain_ph find tph when tdb=0 fall=1
+meas ac gain_loop_gain_db find tdb at=1e3
+set gain_t1k = "$&gain_loop_gain_db"
 let pm = 180 + gain_ph - 360*floor((gain_ph + 180)/360)
 set pm_gain = "$&pm"
 alter ipgain acmag = 0
@@ -139,6 +142,8 @@ let tph = 180/pi*cph(tblh)
 meas ac blh_fu when tdb=0 fall=1
 set blh_unity = "$&blh_fu"
 meas ac blh_ph find tph when tdb=0 fall=1
+meas ac blh_loop_gain_db find tdb at=1
+set blh_t1 = "$&blh_loop_gain_db"
 let pm = 180 + blh_ph - 360*floor((blh_ph + 180)/360)
 set pm_blh = "$&pm"
 alter ipblh acmag = 0
@@ -154,6 +159,8 @@ let tdb = db(tshp)
 let tph = 180/pi*cph(tshp)
 meas ac shp_fu when tdb=0 fall=1
 meas ac shp_ph find tph when tdb=0 fall=1
+meas ac shp_loop_gain_db find tdb at=1e3
+set shp_t1k = "$&shp_loop_gain_db"
 let pm = 180 + shp_ph - 360*floor((shp_ph + 180)/360)
 set pm_shp = "$&pm"
 alter ipshp acmag = 0
@@ -165,6 +172,8 @@ let tdb = db(tbuf)
 let tph = 180/pi*cph(tbuf)
 meas ac buf_fu when tdb=0 fall=1
 meas ac buf_ph find tph when tdb=0 fall=1
+meas ac buf_loop_gain_db find tdb at=1e3
+set buf_t1k = "$&buf_loop_gain_db"
 let pm = 180 + buf_ph - 360*floor((buf_ph + 180)/360)
 set pm_buf = "$&pm"
 
@@ -177,6 +186,10 @@ if $pm_buf < $pm_shp
   let shaper_pm_deg = $pm_buf
 end
 echo "csa_loop_gain_1khz_db = $csa_t1k"
+echo "gain_loop_gain_1khz_db = $gain_t1k"
+echo "blh_loop_gain_1hz_db = $blh_t1"
+echo "shaper_filter_loop_gain_1khz_db = $shp_t1k"
+echo "shaper_buffer_loop_gain_1khz_db = $buf_t1k"
 echo "csa_pm_detector_deg = $pm_csa_det"
 echo "csa_pm_testmode_deg = $pm_csa_tm"
 echo "csa_pm_deg = $&csa_pm_deg"

@@ -298,7 +298,8 @@ Figures from those runs are in the design notes.
        extracted, with no margin, and a sigma of 16 samples has a standard error of 18%.
      - Stretch
      - A per-device offset budget of the discriminator (1.66 mV, 0.033 fC) and of the holder,
-       and the figure with its 90% confidence interval from a longer run outside CI.
+       and the holder's first stage resized from it (2.74 to 1.35 mV); 64 samples with
+       every leaf extracted give 0.0438 fC, 90% confidence interval 0.0383 to 0.0514 fC.
      - ``dispersion``; the design notes
    * - R32
      - ``.ci/run`` took 87 CPU minutes on the signed-off channel, and drawing five more
@@ -311,8 +312,9 @@ Figures from those runs are in the design notes.
      - Rd's current noise is 23% of the output noise power at fast and 85 C (42.8 e of
        89.2 e). Not a fault against any limit, but it bounds the 1 us mode.
      - Note
-     - The contributor table is recorded again with every leaf extracted.
-     - ``python3 -m galdre.noise_table`` on the noise run at fast
+     - The contributor table is recorded again with every leaf extracted: Rd gives 42.9 e
+       of 88.5 e (23.5%), and ENC stays under 100 e at every corner.
+     - ``python3 -m galdre.noise_table`` on the noise run at fast; ``noise``; the design notes
    * - R34
      - Drawing a leaf renames its inner nets, so the seeds of ``nodeset.inc``, the stability
        bench's injections and the holder current read at two devices would miss, and ngspice

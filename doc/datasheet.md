@@ -136,28 +136,28 @@ model/channel.va describes the channel by its equations, in continuous time only
 | Parameter | Unit | tt | slow | fast |
 |---|---|---|---|---|
 | Cf | fF | 228.6 | 250.5 | 206.7 |
-| Cin | pF | 1.489 | 1.502 | 1.495 |
-| CSA open-loop gain | | 7986 | 8747 | 5434 |
-| CSA output conductance | uS | 0.583 | 0.587 | 0.782 |
-| CSA output capacitance | pF | 1.502 | 1.500 | 1.459 |
-| Mf current at the operating point, drain far off | pA | 21.1 | 22.8 | 21.1 |
-| Mf slope factor | | 1.572 | 1.550 | 1.616 |
-| Cpz | pF | 4.501 | 4.912 | 4.063 |
-| Rd | MOhm | 1.210 | 1.325 | 1.103 |
+| Cin | pF | 1.483 | 1.495 | 1.490 |
+| CSA open-loop gain |  | 7985 | 8777 | 5434 |
+| CSA output conductance | uS | 0.596 | 0.596 | 0.800 |
+| CSA output capacitance | pF | 1.654 | 1.650 | 1.611 |
+| Mf current at the operating point, drain far off | pA | 21.1 | 22.7 | 21.0 |
+| Mf slope factor |  | 1.572 | 1.550 | 1.612 |
+| Cpz | pF | 4.500 | 4.911 | 4.063 |
+| Rd | MOhm | 1.210 | 1.325 | 1.102 |
 | C2 | pF | 0.677 | 0.752 | 0.598 |
-| Gain-stage open-loop gain | | 2257 | 3031 | 1658 |
-| Shaper gain R2/R1 | | 7.330 | 7.330 | 7.329 |
-| Shaper pole frequency | krad/s | 1007 | 845 | 1223 |
-| Shaper Q | | 0.497 | 0.498 | 0.496 |
-| Shaper third pole | ns | 16.4 | 14.7 | 18.5 |
-| Holder rate | uA/(V s) | 31.0 | 39.7 | 27.5 |
+| Gain-stage open-loop gain |  | 2257 | 3031 | 1658 |
+| Shaper gain R2/R1 |  | 7.333 | 7.333 | 7.332 |
+| Shaper pole frequency | krad/s | 1008 | 846 | 1222 |
+| Shaper Q |  | 0.496 | 0.497 | 0.495 |
+| Shaper third pole | ns | 17.1 | 15.2 | 19.4 |
+| Holder rate | uA/(V s) | 30.4 | 38.9 | 26.8 |
 | Holder range | nA | 10.57 | 10.44 | 10.74 |
-| Holder input swing | mV | 67.1 | 53.6 | 76.9 |
-| Discriminator hysteresis | mV | 5.27 | 4.13 | 6.13 |
-| Discriminator delay, 50 mV overdrive | ns | 81.9 | 74.7 | 88.6 |
-| Cinj | fF | 49.8 | 54.7 | 44.9 |
-| Plate capacitance | pF | 2.98 | 3.28 | 2.68 |
-| Plate return current | nA | 50.4 | 49.9 | 50.4 |
+| Holder input swing | mV | 63.4 | 51.4 | 71.6 |
+| Discriminator hysteresis | mV | 5.44 | 4.23 | 6.37 |
+| Discriminator delay, 50 mV overdrive | ns | 113.8 | 105.4 | 121.0 |
+| Cinj | fF | 50.2 | 55.2 | 45.4 |
+| Plate capacitance | pF | 3.01 | 3.31 | 2.71 |
+| Plate return current | nA | 48.2 | 47.1 | 48.6 |
 
 C2 and Rd are the model's effective elements from a fit of the front end's charge transfer between 2 kHz and 3 MHz (worst residual 2.2 to 2.8%), so they carry the extraction's parasitics. The CSA's upper limit is fitted with Mf and the Mpz taken out of its DC sweep and lies beyond the sweep at tt and fast; the channel's range at 28 fC is set elsewhere.
 

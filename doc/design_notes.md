@@ -253,6 +253,18 @@ Failures met while building them:
 
 The shaper, the baseline holder, the discriminator, the injection and the bias block are drawn as leaves like the front end, each by its own script under `layout/` from the kit's PCells, with the helpers that every script uses in `layout/drawing.py`. Each leaf has its own configuration in `signoff/` with DRC, LVS, extraction and one row, and its layout key in `signoff/galdre.toml`, so the channel's benches simulate its extracted netlist. The nets that a bench names inside a leaf are ports of it (`pdiode` of bias, `plate` of injection, `vint` of blh, `vr`, `vrdiv`, `sum` and `vbuf` of shaper), and every post script and the model and sequencer benches fail on a seed of a node that does not exist.
 
+The stability bench prints each loop's gain well below its unity crossing, which shows that each probe still opens its loop where it did on the schematic (sim stability, tt, extracted and `--schematic`, run folders build/runs/stability_tt6 and build/runs/stability_tt_sch):
+
+| Loop | Frequency | Schematic (dB) | All leaves extracted (dB) |
+|---|---|---|---|
+| CSA, detector attached | 1 kHz | 33.21 | 29.66 |
+| Gain stage | 1 kHz | 28.36 | 28.82 |
+| Baseline holder | 1 Hz | 32.70 | 32.57 |
+| Shaper filter amplifier | 1 kHz | 56.37 | 56.34 |
+| Shaper buffer | 1 kHz | 69.75 | 69.69 |
+
+The CSA's 3.5 dB is the drawn front end's own (R11, 30 dB against 33 dB since it was drawn); a probe on the wrong side of a leaf's port would show tens of dB or none.
+
 ### Bias, drawn first
 
 - The ten 15 pF MOS capacitors are two fingers each, 341 um wide (340 um came out 0.3% low), and each filter resistor is two folded rhigh segments. A comparison deck of old and new parts gave every resistance and capacitance within 0.03% at the three corners. The block would have extracted about 450 MOS fingers and 51 resistors; it extracts 84 PMOS, 49 NMOS, 8 rhigh and 3 rppd.
@@ -285,6 +297,46 @@ The shaper, the baseline holder, the discriminator, the injection and the bias b
 - The discriminator is not what sets the channel's dispersion. With 16 samples at tt the figure stayed at 0.1035 fC (front end extracted) and 0.0651 fC (all schematic) after the change. The rest of the channel's figure is 2.8 mV on the schematic and 4.6 mV with the front end extracted, above the whole 3.47 mV that 0.07 fC allows, and one sample trips 14.7 mV off (sim dispersion, tt). With the discriminator drawn it read 0.0780 fC, but only its own draws changed (the other samples correlate at 0.85), so that is a redraw and not a better match.
 - DRC failure met: NW.e1, the wells enclosed the ties by 0.3 um where 0.62 um is needed inside ThickGateOx.
 - Row `discriminator_hysteresis` (signoff/discriminator.toml): 5.47, 4.24 and 6.43 mV at tt, slow and fast against 3 to 8 mV.
+
+### Baseline holder
+
+- Offset budget (R31). With the discriminator's 1.66 mV, the rest of the channel's 16-sample figure was 2.8 mV on the schematic and 4.6 mV with the front end extracted (above), and most of it was the held baseline: the holder nulls its own first stage's offset at `out`. That offset was 2.74 mV sigma from the kit's mismatch model, most of it from the one-unit outputs of its NMOS mirrors. The input pair went to 14u/14u in ABBA fingers, the NMOS mirrors to six 4u/20u diode units and one output unit, cross-coupled over two rows with end dummies, and the PMOS mirror to 5u/25u with dummies; ratios and currents are kept. The budget then gives 1.35 mV for the stage. The long output devices are single fingers, each mirror pair in adjacent rows.
+- The bench read the holder's current at two devices, whose names extraction changes. `vint` is now a port of the leaf, the baseline bench prints it at the channel level, and the holder's current is the row of the leaf's own bench.
+- With the drawn holder the channel deck's operating point failed at tt and 0 pA in every stepping method and fell back to the 50 ms transient; a seed of 0.8 V on `out` mends it (`benches/nodeset.inc`).
+- Row `blh_range` (signoff/blh.toml): the smaller of the currents sunk and sourced with `out` 50 mV either side of vbl, 10.256, 10.196 and 10.357 nA at tt, slow and fast against 8 to 18 nA. The holder's loop crosses unity at 42.6, 59.5 and 34.2 Hz with about 88 degrees of margin (sim stability, each corner, extracted). The leaf is 222 x 129.8 um, 28813 um2.
+
+### Shaper
+
+- R1, R2 and R3 share one run of rppd strips with end dummies, R1 and R3 spread through R2; the divider is 6 and 44 units of twice the length in one run, its top units in the middle. C1 and C2 are 100 and 12 units of one MIM size (15.785 um) in an array with a ring of dummies, C2 as a cross at its centre with `out` on its top plate. The unit is sized so that the extracted C1 and C2, plate edges and wiring included, keep their schematic values. The filter resistor is two folded rhigh segments and each MOS capacitor two 170 um fingers. The amplifier pairs and their mirror loads are ABBA.
+- `sum`, `vr`, `vrdiv` and `vbuf` are ports of the leaf, so the stability bench injects and reads at the channel-level nets `shaper_sum`, `shaper_vr`, `shaper_vrdiv` and `shaper_vbuf`.
+- With the shaper extracted, every operating point of the stability deck failed at tt, and the 50 ms transient left the CSA 20 dB short of its loop gain at 1 kHz; seeds on `pzin`, `gout` and `out` mend it.
+- The worst shaper loop lost 3 to 4 degrees with the leaf drawn (61.3 at tt against 66.5 on the schematic). The compensation networks sit about 300 um from the amplifiers, across the capacitor array, and their wires add to the compensation nodes. The margin is still 16 degrees above the 45 that the row asks; moving the networks beside the amplifiers is left to the assembled macro.
+- The planted R2 fault now leaves one R2 strip out of `layout/shaper.py`, and the fault's `build` reruns the script, so the copy's GDS holds the slip; it gives 44.479 mV/fC at slow (`signoff run`, faults stage).
+- Row `shaper_gain` (signoff/shaper.toml): the peak of `out` over an ideal step with the gain stage's 0.96 us decay, 1.928, 1.939 and 1.915 at tt, slow and fast against 1.905 to 2.329. The window is the channel's 45 to 55 mV/fC divided by the front end's 23.62 mV/fC at tt, and it is used at every corner, while the front end's own gain moves (21.91 and 25.57 mV/fC at slow and fast), so the row judges the leaf's transfer alone; the channel's gain rows with the leaf extracted are the check of the product. The leaf is 526 x 246 um, 129600 um2.
+
+## Threshold dispersion with every leaf drawn (R31)
+
+The discriminator's offset budget and the holder's resize are in their leaves' sections above. With all six leaves extracted, a run of 64 mismatch samples at tt outside CI gives a sigma of 0.0438 fC (sample sigma, 63 degrees of freedom), with a 90% confidence interval of 0.0383 to 0.0514 fC from the chi-square distribution, against the stretch row's 0.1 fC and the 0.07 fC aimed at. Every sample found its operating point, the trips spread from 4.032 to 4.218 fC, and the run took 1679 CPU seconds, 26 s a sample (`signoff sim signoff/galdre.toml dispersion --corner tt --samples 64 -j 3`, run folder build/runs/dispersion_64b). An earlier run of 64 samples, before `gout` was seeded, lost two samples' operating points and gave 0.0416 fC over the other 62. CI's row keeps its 16 samples.
+
+## Noise contributors with every leaf extracted (R33)
+
+`python3 -m galdre.noise_table` on the noise run at fast and 85 C with all six leaves extracted (sim noise, fast, run folder build/runs/noise_fast6; ENC 88.6 e against 89.2 e with only the front end drawn):
+
+| Device | ENC (e rms) | Share of noise power |
+|---|---|---|
+| xfe.xcsa.xm1 | 51.1 | 33.3% |
+| xfe.xpz.xrd1-12 | 42.9 | 23.5% |
+| xfe.xcsa.xms1-7 | 23.3 | 6.9% |
+| xfe.xcsa.xml | 17.4 | 3.9% |
+| xfe.xpz.xmin1 | 16.7 | 3.6% |
+| xfe.xcsa.xmf | 16.5 | 3.5% |
+| rshot | 16.4 | 3.5% |
+| xfe.xpz.xmin2 | 16.1 | 3.3% |
+| xshaper.xrfb1, xrfb10, xrfb11, xrfb12, xrfb13, xrfb14, xrfb15, xrfb16, xrfb17, xrfb18, xrfb19, xrfb2, xrfb20, xrfb21, xrfb22, xrfb3, xrfb4, xrfb5, xrfb6, xrfb7, xrfb8, xrfb9, xrin1, xrin2, xrin3, xrsum1, xrsum2, xrsum3 | 14.2 | 2.6% |
+| xinj.xmst | 10.9 | 1.5% |
+| whole channel | 88.5 | 100% |
+
+Rd's current noise is still the second contributor, 42.9 e or 23.5% of the output noise power, against 42.8 e and 23.0% before (R8 table above). The holder's output stage, whose tail sets `blh_range`, is under 10.9 e, the last line of the table. ENC stays under 100 e at every corner (the CI run's noise rows).
 
 ## S-curve noise (R29)
 
