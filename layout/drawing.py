@@ -110,6 +110,35 @@ def gate_bar(fingers, side="top", gates=None):
     return edge + sign * 0.39
 
 
+def gate_pin(device, side):
+    """Gate bar with its Metal1 carried 0.75 um left of the device, where the pin sits."""
+    y = gate_bar(device, side)
+    x = device.strips[0] - 0.75
+    hwire("Metal1", x - 0.2, device.gates[0][1], y, 0.26)
+    return x, y
+
+
+def track_device(pcell, x, y, width, length, count, gate, drains, sources, layer, tie_y, drops):
+    """A device beside a bundle of tracks. Its gate and every strip on a net of `drops` go up
+    to `layer` at a via, noted in drops[net] as (x, y, layer) for the track's wire; the other
+    strips run in Metal1 to the tie row at tie_y. Drains and sources alternate, sources first."""
+    device = mos(pcell, x, y, width, length, count)
+    x_pin, y_pin = gate_pin(device, "top" if tie_y < y else "bottom")
+    via(x_pin, y_pin, "Metal1", layer)
+    drops[gate].append((x_pin, y_pin, layer))
+    middle = y + width / 2
+    for k, strip in enumerate(device.strips):
+        net = drains[(k - 1) // 2] if k % 2 else sources
+        if net in drops:
+            via(strip, middle, "Metal1", layer)
+            drops[net].append((strip, middle, layer))
+        elif tie_y < y:
+            vwire("Metal1", strip, tie_y + 0.5, y, 0.16)
+        else:
+            vwire("Metal1", strip, y + width, tie_y + 0.5, 0.16)
+    return device
+
+
 def strap(xs, y, rows=1):
     for x in xs:
         via(x, y, "Metal1", "Metal2", 1, rows)

@@ -17,46 +17,14 @@ track = {net: 8.0 + 0.8 * k for k, net in enumerate(TRACKS)}
 drops = {net: [] for net in TRACKS}   # (x, y, layer) of every drop onto a track
 
 
-def gate_pin(device, side):
-    """Gate bar with its Metal1 carried 0.6 um left of the device, where the pin sits."""
-    y = gate_bar(device, side)
-    x = device.strips[0] - 0.75
-    hwire("Metal1", x - 0.2, device.gates[0][1], y, 0.26)
-    return x, y
-
-
 def nmos(x, width, length, count, gate, drains, sources="vss"):
     """NMOS below the tracks: sources down to the tie, gate and drains up in Metal2."""
-    device = mos("nmosHV", x, nmos_y, width, length, count)
-    x_pin, y_pin = gate_pin(device, "top")
-    via(x_pin, y_pin, "Metal1", "Metal2")
-    drops[gate].append((x_pin, y_pin, "Metal2"))
-    middle = nmos_y + width / 2
-    for k, strip in enumerate(device.strips):
-        net = drains[(k - 1) // 2] if k % 2 else sources
-        if net == "vss":
-            vwire("Metal1", strip, ptap_y + 0.5, nmos_y, 0.16)
-        else:
-            via(strip, middle, "Metal1", "Metal2")
-            drops[net].append((strip, middle, "Metal2"))
-    return device
+    return track_device("nmosHV", x, nmos_y, width, length, count, gate, drains, sources, "Metal2", ptap_y, drops)
 
 
 def pmos(x, width, length, count, gate, drains, sources):
     """PMOS above the tracks: sources up to the well tie, gate and drains down in Metal4."""
-    device = mos("pmosHV", x, pmos_y, width, length, count)
-    x_pin, y_pin = gate_pin(device, "bottom")
-    via(x_pin, y_pin, "Metal1", "Metal4")
-    drops[gate].append((x_pin, y_pin, "Metal4"))
-    middle = pmos_y + width / 2
-    for k, strip in enumerate(device.strips):
-        net = drains[(k - 1) // 2] if k % 2 else sources
-        if net in TRACKS:
-            via(strip, middle, "Metal1", "Metal4")
-            drops[net].append((strip, middle, "Metal4"))
-        else:
-            vwire("Metal1", strip, pmos_y + width, ntap_y + 0.5, 0.16)
-    return device
+    return track_device("pmosHV", x, pmos_y, width, length, count, gate, drains, sources, "Metal4", ntap_y, drops)
 
 
 def dummy(x, outward):

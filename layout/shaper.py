@@ -29,45 +29,17 @@ BUS = ["st2", "vbuf", "st1", "vr", "vrdiv", "out", "sum"]
 bus = {net: 216.0 + 1.5 * k for k, net in enumerate(BUS)}
 
 
-def gate_pin(device, side):
-    """Gate bar with its Metal1 carried 0.75 um left of the device, where the pin sits."""
-    y = gate_bar(device, side)
-    x = device.strips[0] - 0.75
-    hwire("Metal1", x - 0.2, device.gates[0][1], y, 0.26)
-    return x, y
-
-
 def nmos(x, width, length, count, gate, drains, sources="vss"):
-    """NMOS below the tracks: sources down to the tie, gate and drains up in Metal2."""
-    device = mos("nmosHV", x, nmos_y, width, length, count)
-    x_pin, y_pin = gate_pin(device, "top")
-    via(x_pin, y_pin, "Metal1", "Metal2")
-    drops[gate].append((x_pin, y_pin, "Metal2"))
-    middle = nmos_y + width / 2
-    for k, strip in enumerate(device.strips):
-        net = drains[(k - 1) // 2] if k % 2 else sources
-        if net == "vss":
-            vwire("Metal1", strip, ptap_y + 0.5, nmos_y, 0.16)
-        else:
-            via(strip, middle, "Metal1", "Metal2")
-            drops[net].append((strip, middle, "Metal2"))
+    """NMOS below the tracks: sources down to the tie, gate and drains up in Metal2; returns
+    where the next device starts."""
+    device = track_device("nmosHV", x, nmos_y, width, length, count, gate, drains, sources, "Metal2", ptap_y, drops)
     return device.right + 2.0
 
 
 def pmos(x, width, length, count, gate, drains):
-    """PMOS above the tracks: sources up to the well tie, gate and drains down in Metal4."""
-    device = mos("pmosHV", x, pmos_y, width, length, count)
-    x_pin, y_pin = gate_pin(device, "bottom")
-    via(x_pin, y_pin, "Metal1", "Metal4")
-    drops[gate].append((x_pin, y_pin, "Metal4"))
-    middle = pmos_y + width / 2
-    for k, strip in enumerate(device.strips):
-        if k % 2:
-            net = drains[(k - 1) // 2]
-            via(strip, middle, "Metal1", "Metal4")
-            drops[net].append((strip, middle, "Metal4"))
-        else:
-            vwire("Metal1", strip, pmos_y + width, ntap_y + 0.5, 0.16)
+    """PMOS above the tracks: sources up to the well tie, gate and drains down in Metal4;
+    returns where the next device starts."""
+    device = track_device("pmosHV", x, pmos_y, width, length, count, gate, drains, "vdd", "Metal4", ntap_y, drops)
     return device.right + 2.0
 
 
