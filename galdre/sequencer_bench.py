@@ -137,13 +137,18 @@ def write_sources(folder, levels, strobes):
     return starts
 
 
+def rising_edges(table, name):
+    """Times at which the 1.2 V logic signal `name` rises through half of vddd."""
+    high = table[name] > 0.5 * float(np.mean(table["v(vddd)"]))
+    return table["time"][np.flatnonzero(~high[:-1] & high[1:]) + 1]
+
+
 def counts_at_done(table, starts, misses):
     """The count one clock after the first rise of done within each run, or -1 where done
     never rose; a missing or extra done is a miss."""
-    time, done = table["time"], table["v(done)"]
+    time = table["time"]
     vddd = float(np.mean(table["v(vddd)"]))
-    high = done > 0.5 * vddd
-    rises = time[np.flatnonzero(~high[:-1] & high[1:]) + 1]
+    rises = rising_edges(table, "v(done)")
     ends = np.append(starts[1:], np.inf)
     counts = []
     for start, end in zip(starts, ends):
@@ -165,10 +170,8 @@ def pulse_levels(table, starts, strobes, delay, misses, last=None):
     """Mean of out at the noiseless peak time after each inj rise, for each run, or over
     its last strobes only. The noise averages out there, and the holder's slow drift
     over the scan shows in it."""
-    time, out, inj = table["time"], table["v(out)"], table["v(inj)"]
-    vddd = float(np.mean(table["v(vddd)"]))
-    high = inj > 0.5 * vddd
-    rises = time[np.flatnonzero(~high[:-1] & high[1:]) + 1]
+    time, out = table["time"], table["v(out)"]
+    rises = rising_edges(table, "v(inj)")
     ends = np.append(starts[1:], np.inf)
     levels = []
     for start, end, expected in zip(starts, ends, strobes):
@@ -184,10 +187,8 @@ def pulse_levels(table, starts, strobes, delay, misses, last=None):
 
 def pulse_trace(table, start, delay):
     """Time of each inj rise after start, and out at the noiseless peak time after it."""
-    time, out, inj = table["time"], table["v(out)"], table["v(inj)"]
-    vddd = float(np.mean(table["v(vddd)"]))
-    high = inj > 0.5 * vddd
-    rises = time[np.flatnonzero(~high[:-1] & high[1:]) + 1]
+    time, out = table["time"], table["v(out)"]
+    rises = rising_edges(table, "v(inj)")
     rises = rises[rises > start]
     return rises, np.interp(rises + delay, time, out)
 
@@ -205,10 +206,8 @@ def drift(times, levels, delay):
 
 def pulse_margins(table, starts, strobes, delay):
     """Mean of vth less out at the noiseless peak time after each inj rise, for each run."""
-    time, out, inj, vth = table["time"], table["v(out)"], table["v(inj)"], table["v(vth)"]
-    vddd = float(np.mean(table["v(vddd)"]))
-    high = inj > 0.5 * vddd
-    rises = time[np.flatnonzero(~high[:-1] & high[1:]) + 1]
+    time, out, vth = table["time"], table["v(out)"], table["v(vth)"]
+    rises = rising_edges(table, "v(inj)")
     ends = np.append(starts[1:], np.inf)
     margins = []
     for start, end in zip(starts, ends):

@@ -92,7 +92,7 @@ Output noise density at fast and 85 C with 3 pF and 20 pA, extracted front end (
 
 ![Noise](noise.png)
 
-S-curve of the model with the sequencer in d_cosim at tt, six points of 160 strobes of 3.7 fC with 3 pF and 20 pA, against vth less the mean peak of the pulses each point saw. The model's input noise is sized from the ENC of the noise deck at 27 C (82.4 e), which gives 0.657 mV at `out`; the fit reads 0.690 +- 0.034 mV, and its 50% point lies 2.98 mV below the pulse peak against 3.31 mV for the noiseless model. The holder settles 7.8 mV higher under a train of 450 strobes every 25 us than after one pulse, and vth follows that drift during the scan (`signoff sim signoff/galdre.toml sequencer --corner tt`, run folder build/runs/seq_r29):
+S-curve of the model with the sequencer in d_cosim at tt, six points of 160 strobes of 3.7 fC with 3 pF and 20 pA, against vth less the mean peak of the pulses each point saw. The model's parameters come from the block decks with every leaf extracted, and its input noise is sized from the ENC of the noise deck at 27 C (81.7 e), which gives 0.651 mV at `out`; the fit reads 0.687 +- 0.034 mV (4.98%), and its 50% point lies 3.27 mV below the pulse peak against 3.61 mV for the noiseless model. The holder settles 8.3 mV higher under a train of 450 strobes every 25 us than after one pulse, and vth follows that drift during the scan (`signoff sim signoff/galdre.toml sequencer --corner tt`, run folder build/runs/seq_6, 428 CPU seconds):
 
 ![S-curve](scurve.png)
 
@@ -163,7 +163,20 @@ C2 and Rd are the model's effective elements from a fit of the front end's charg
 
 ## Area and layout
 
-The drawn `front_end` is 201.5 um by 143.4 um, 28899 um2 (`signoff run signoff/front_end.toml`). It passes DRC, LVS and extraction there. The whole channel holds 0.131 mm2 of devices, summed from the netlists.
+Every block is drawn as its own leaf from the kit's PCells, one KLayout script each under `layout/`, and passes DRC, LVS and extraction in its own configuration (`signoff run signoff/CELL.toml`). The channel's sign-off simulates all six extracted; the routes between the leaves are wire loads from a floorplan until the channel is assembled as one macro (design notes, floorplan).
+
+| Leaf | Size (um) | Area (um2) | Holds |
+|---|---|---|---|
+| front_end | 201.5 x 143.4 | 28899 | CSA, pole-zero and gain stage |
+| shaper | 526 x 246 | 129600 | RC² shaper, C1 and C2 in 112 MIM units with a dummy ring |
+| blh | 222 x 129.8 | 28813 | baseline holder |
+| discriminator | 78.5 x 57.2 | 4494 | discriminator and level shifter to 1.2 V |
+| injection | 70.8 x 68.2 | 4829 | Cinj, its switch and the `inj` level shifter |
+| bias | 437.4 x 271.6 | 118815 | reference mirrors and the filtered bias lines |
+
+The six leaves hold 315450 um2, 0.315 mm2, most of it the shaper's capacitors and the bias block's 150 pF of MOS filter capacitors and 49 mm of rhigh.
+
+![The drawn leaves](leaves_layout.png)
 
 ![Layout of front_end](front_end_layout.png)
 

@@ -265,6 +265,16 @@ The stability bench prints each loop's gain well below its unity crossing, which
 
 The CSA's 3.5 dB is the drawn front end's own (R11, 30 dB against 33 dB since it was drawn); a probe on the wrong side of a leaf's port would show tens of dB or none.
 
+### CPU time with the first leaves extracted (R32)
+
+The plan asked for a whole run with the bias leaf extracted before the others were drawn. By the time it ran, the injection and discriminator leaves were drawn too, so `signoff run signoff/galdre.toml` simulated bias, injection, discriminator and front end extracted, with the holder and shaper as schematics, while the helpers drawing the other leaves ran beside it. It ended SIGNOFF PASS after 1 h 2 min, with 10744 s of user and 230 s of system time, 183 CPU minutes for this configuration alone; its spec stage took 1924 s and its faults stage 1802 s of wall time. The wall time of each bench's runs, summed over its corners and samples (s):
+
+| stability | testmode | startup | linearity | function | model | dispersion | leakage | sequencer | baseline | channel | noise | flow | power |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1696 | 1496 | 923 | 885 | 706 | 657 | 651 | 540 | 484 | 227 | 184 | 180 | 108 | 21 |
+
+Most of the stability and testmode time was operating points that fell back to the 50 ms transient, ten of them in the stability deck at slow alone, and the faults stage waited on the model fault at slow, whose five transistor pulses took about 6 minutes each. Seeds on `iref` and `pdiode` in the stability deck, and on `gout`, `pzin` and `out`, took the stability deck's fallbacks out: with every leaf drawn it takes 93 CPU seconds at slow (sim stability, slow, run folder build/runs/stability_slow6). The model fault at slow now takes 187 CPU seconds with every leaf drawn (sim model, slow, on a copy with the fault's patch); why its pulses took 6 minutes each in that run was not traced. Testmode at slow takes 460 CPU seconds for its eight samples, three of which still fall back, about 70 s more each (sim testmode, slow, run folder build/runs/testmode_slow6).
+
 ### Bias, drawn first
 
 - The ten 15 pF MOS capacitors are two fingers each, 341 um wide (340 um came out 0.3% low), and each filter resistor is two folded rhigh segments. A comparison deck of old and new parts gave every resistance and capacitance within 0.03% at the three corners. The block would have extracted about 450 MOS fingers and 51 resistors; it extracts 84 PMOS, 49 NMOS, 8 rhigh and 3 rppd.
@@ -346,7 +356,7 @@ The sequencer bench's S-curve read 0.521 mV of noise at `out` against 0.657 mV f
 - Binomial scatter. A Monte Carlo of the old scan (ten points of 16 strobes, each judged against the mean of its own pulses, 2000 scans through `galdre.scurve.fit`) gives a mean of 0.96 of the true sigma and a spread of 16%. The 0.521 mV reading is 1.3 of those standard errors below, and the 4% bias comes from judging each point against its own noisy pulses.
 - The holder's drift. A first rebuild with six points of 160 strobes and fixed thresholds read 1.098 mV, 1.67 times the noise, because the holder's pulse height climbs over 10 ms of strobes (its loop's time constant is 3.6 ms) and a point of 4 ms spread its count over that drift (sim sequencer, tt, run folder build/runs/seq_r29, first attempt).
 
-The bench now records the drift in a first transient of 450 strobes far below the threshold, and each point's threshold follows it at a fixed distance from the pulse height. The six points lie from -1.8 to +1.8 expected sigmas, 160 strobes each, two points a transient of about 11 ms, each with its own noise seed, because the co-simulation's time goes wrong after about 15 ms. The fit is now weighted by each point's binomial spread, and the bench prints sigma's standard error from the binomial information of the points and judges the fitted sigma within three of them. The S-curve reads 0.690 +- 0.034 mV (4.98%) against 0.657 mV, a ratio of 1.05 +- 0.05 (sim sequencer, tt, run folder build/runs/seq_r29). The bench took 7 min 6 s and 6.9 CPU minutes, against 4.3 CPU minutes before.
+The bench now records the drift in a first transient of 450 strobes far below the threshold, and each point's threshold follows it at a fixed distance from the pulse height. The six points lie from -1.8 to +1.8 expected sigmas, 160 strobes each, two points a transient of about 11 ms, each with its own noise seed, because the co-simulation's time goes wrong after about 15 ms. The fit is now weighted by each point's binomial spread, and the bench prints sigma's standard error from the binomial information of the points and judges the fitted sigma within three of them. The S-curve reads 0.690 +- 0.034 mV (4.98%) against 0.657 mV, a ratio of 1.05 +- 0.05 (sim sequencer, tt, run folder build/runs/seq_r29). The bench took 7 min 6 s and 6.9 CPU minutes, against 4.3 CPU minutes before. With every leaf drawn the model's block decks give an ENC of 81.7 e at 27 C, 0.651 mV at `out`, and the S-curve reads 0.687 +- 0.034 mV (4.98%), a ratio of 1.06 +- 0.05, in 428 CPU seconds (sim sequencer, tt, run folder build/runs/seq_6).
 
 ## Line spectrum (R30)
 

@@ -52,7 +52,7 @@ The count fraction against vth follows p = 0.5 erfc((vth - v50) / (sqrt(2) sigma
 
 The noise in electrons is ENC = sigma / (k G x 1.602e-19 C), with G the gain in V/C from the next section and k the ratio of the S-curve's sigma to the noise at `out` at one instant. A continuous-time discriminator fires on the largest value of the noisy pulse top, whose spread is narrower than the noise at one instant, but for a pulse of 30 noise sigmas or more the top is so sharply curved that the difference stays within 1.6%: k is 0.996 for white parallel noise and 0.985 to 0.993 for white series noise at 30 to 300 sigmas (`python3 -m galdre.scurve`, CR-RC2 response with tau of 0.96 us, 20000 trials each). We take k = 1.00, with an uncertainty of 0.02 from the noise mix, which adds to the fit's own standard error. With six points of 160 strobes that error is about 5%, and with ten points of 16 strobes it was about 16%.
 
-The sequencer bench checks this on the model with the sequencer co-simulated, at tt and 27 C on both sides: the S-curve sigma is 0.690 +- 0.034 mV against 0.657 mV from the noise deck's ENC of 82.4 e at the same corner and temperature, a ratio of 1.05 +- 0.05 (sequencer bench at tt, run folder build/runs/seq_r29). The earlier bench's 0.521 mV, 21% low, was binomial scatter of about 1.3 standard errors, plus a bias of about 4% that comes from judging each point against the mean of its own 16 noisy pulses (a Monte Carlo of that scan with `galdre.scurve.fit`, 2000 scans). With 160 strobes a point that bias falls below 1%.
+The sequencer bench checks this on the model with the sequencer co-simulated, at tt and 27 C on both sides: the S-curve sigma is 0.687 +- 0.034 mV against 0.651 mV from the noise deck's ENC of 81.7 e at the same corner and temperature, a ratio of 1.06 +- 0.05, with every block drawn and extracted (sequencer bench at tt, run folder build/runs/seq_6; 0.690 +- 0.034 against 0.657 mV with only the front end drawn, run folder build/runs/seq_r29). The earlier bench's 0.521 mV, 21% low, was binomial scatter of about 1.3 standard errors, plus a bias of about 4% that comes from judging each point against the mean of its own 16 noisy pulses (a Monte Carlo of that scan with `galdre.scurve.fit`, 2000 scans). With 160 strobes a point that bias falls below 1%.
 
 ## Gain from two charges
 
