@@ -139,6 +139,18 @@ def track_device(pcell, x, y, width, length, count, gate, drains, sources, layer
     return device
 
 
+def track_wire(y, left, right, points):
+    """A Metal3 track at y from left to right, and a riser to it from every drop (x, y, layer)
+    that track_device noted."""
+    hwire("Metal3", left, right, y, 0.3)
+    for x, drop_y, layer in points:
+        vwire(layer, x, min(drop_y, y), max(drop_y, y), 0.3)
+        if layer == "Metal2":
+            via(x, y, "Metal2", "Metal3")
+        else:
+            via(x, y, "Metal3", "Metal4")
+
+
 def strap(xs, y, rows=1):
     for x in xs:
         via(x, y, "Metal1", "Metal2", 1, rows)

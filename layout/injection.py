@@ -85,13 +85,7 @@ for net, points in drops.items():
     left, right = min(xs) - 0.3, max(xs) + 0.3
     if net == "inj":
         left = 0.5
-    hwire("Metal3", left, right, track[net], 0.3)
-    for x, y, layer in points:
-        vwire(layer, x, min(y, track[net]), max(y, track[net]), 0.3)
-        if layer == "Metal2":
-            via(x, track[net], "Metal2", "Metal3")
-        else:
-            via(x, track[net], "Metal3", "Metal4")
+    track_wire(track[net], left, right, points)
 
 # PLATE CAPACITOR
 # Its top plate is vss, and its bottom plate (the plate net) is joined to Cinj's in Metal5.

@@ -87,13 +87,7 @@ for net, points in drops.items():
     if net in bus:
         right = bus[net] + 0.3
         via(bus[net], track[net], "Metal3", "Metal4")
-    hwire("Metal3", left, right, track[net], 0.3)
-    for px, py, layer in points:
-        vwire(layer, px, min(py, track[net]), max(py, track[net]), 0.3)
-        if layer == "Metal2":
-            via(px, track[net], "Metal2", "Metal3")
-        else:
-            via(px, track[net], "Metal3", "Metal4")
+    track_wire(track[net], left, right, points)
 
 bus_top = {}
 
