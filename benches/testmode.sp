@@ -30,6 +30,12 @@ isignal in 0 pulse(0 1u 5u 1n 1n 9n 1)
 .include benches/nodeset.inc
 xchannel in out hit vth vbl iref vinj_hi vinj_lo inj vdd vddd 0 channel
 cload out 0 1p
+* A shunt of 100 TOhm from every node instead of the sign-off's 1000 TOhm: with it one
+* mismatch sample at slow (sample 6), which powers up and settles normally from a supply
+* ramp, finds its DC solution by gmin stepping, where with 1000 TOhm Newton, gmin and source
+* stepping and the transient fallback all failed. It puts 22 to 30 fA on the CSA input,
+* 0.15% of the 20 pA leakage, on both sides of a gain ratio that leakage does not enter.
+.option rshunt=1e14
 
 .control
 * A failed Newton solution falls back to a 50 ms transient with all sources on, which

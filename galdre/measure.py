@@ -81,20 +81,23 @@ def _window(time, value, start, stop):
 LONG_TRANSIENT_OP_MARK = "galdre: long transient operating point"
 
 
-def check_operating_points(log):
+def check_operating_points(log, dc_only=False):
     """Fail when ngspice fell back to its short transient operating point.
 
     The default fallback runs 10 us, which leaves the millisecond filters and latches of
     the channel unsettled, so a run that used it gives no figures. A deck that sets a
     50 ms transient operating point (optran) says so in the log, and its fallback is
     accepted, because 50 ms, the start-up limit, settles the channel from power-up.
+    With dc_only, any transient fallback fails the run: the noise deck's .noise read
+    180.8 e at slow and 85 C from such an operating point against 92.9 e from the DC one.
     """
     log = Path(log)
     if not log.is_file():
         raise MeasurementError(f"{log}: no such file")
     text = log.read_text(errors="replace")
-    if "Transient op started" in text and LONG_TRANSIENT_OP_MARK not in text:
-        raise MeasurementError(f"{log}: a DC operating point failed and ngspice used a short transient one")
+    if "Transient op started" in text and (dc_only or LONG_TRANSIENT_OP_MARK not in text):
+        kind = "transient" if dc_only else "short transient"
+        raise MeasurementError(f"{log}: a DC operating point failed and ngspice used a {kind} one")
 
 
 def check_names(log):

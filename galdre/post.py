@@ -194,7 +194,8 @@ def main(argv):
         return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", Path.cwd()))
     try:
-        measure.check_operating_points(folder / "run.log")
+        # the small-signal noise is taken only at a DC solution (measure.check_operating_points)
+        measure.check_operating_points(folder / "run.log", dc_only=argv[1] == "noise")
         measure.check_names(folder / "run.log")
         figures = BENCHES[argv[1]](folder)
     except measure.MeasurementError as error:

@@ -198,6 +198,8 @@ def test_long_transient_operating_point_is_accepted(tmp_path):
     long_op = tmp_path / "long.log"
     long_op.write_text("galdre: long transient operating point\nNote: Transient op started\nNote: Transient op finished successfully\n")
     measure.check_operating_points(long_op)
+    with pytest.raises(MeasurementError):
+        measure.check_operating_points(long_op, dc_only=True)
 
 
 def test_seed_on_a_missing_node_fails(tmp_path):

@@ -168,13 +168,13 @@ Every block is drawn as its own leaf from the kit's PCells, one KLayout script e
 | Leaf | Size (um) | Area (um2) | Holds |
 |---|---|---|---|
 | front_end | 201.5 x 143.4 | 28899 | CSA, pole-zero and gain stage |
-| shaper | 526 x 246 | 129600 | RC² shaper, C1 and C2 in 112 MIM units with a dummy ring |
+| shaper | 526 x 246 | 129597 | RC² shaper, C1 and C2 in 112 MIM units with a dummy ring |
 | blh | 222 x 129.8 | 28813 | baseline holder |
 | discriminator | 78.5 x 57.2 | 4494 | discriminator and level shifter to 1.2 V |
 | injection | 70.8 x 68.2 | 4829 | Cinj, its switch and the `inj` level shifter |
 | bias | 437.4 x 271.6 | 118815 | reference mirrors and the filtered bias lines |
 
-The six leaves hold 315450 um2, 0.315 mm2, most of it the shaper's capacitors and the bias block's 150 pF of MOS filter capacitors and 49 mm of rhigh.
+The six leaves hold 315447 um2, 0.315 mm2, most of it the shaper's capacitors and the bias block's 150 pF of MOS filter capacitors and 49 mm of rhigh.
 
 ![The drawn leaves](leaves_layout.png)
 

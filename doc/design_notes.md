@@ -275,6 +275,14 @@ The plan asked for a whole run with the bias leaf extracted before the others we
 
 Most of the stability and testmode time was operating points that fell back to the 50 ms transient, ten of them in the stability deck at slow alone, and the faults stage waited on the model fault at slow, whose five transistor pulses took about 6 minutes each. Seeds on `iref` and `pdiode` in the stability deck, and on `gout`, `pzin` and `out`, took the stability deck's fallbacks out: with every leaf drawn it takes 93 CPU seconds at slow (sim stability, slow, run folder build/runs/stability_slow6). The model fault at slow now takes 187 CPU seconds with every leaf drawn (sim model, slow, on a copy with the fault's patch); why its pulses took 6 minutes each in that run was not traced. Testmode at slow takes 460 CPU seconds for its eight samples, three of which still fall back, about 70 s more each (sim testmode, slow, run folder build/runs/testmode_slow6).
 
+### Operating points with every leaf drawn
+
+The first clean-clone CI with every leaf extracted (commit 4b58d09) failed on `testmode_gain`: two of its 24 runs, sample 2 at tt and sample 6 at slow, lost Newton, gmin and source stepping and then the 50 ms transient fallback ("Transient op failed, timestep too small", then "trouble with node iref"). The same slow sample had failed in a `signoff sim` of testmode at slow earlier the same day, which was misread as passing. Sample 6 is a healthy circuit: a start-up transient of that sample from a 10 us supply ramp settles `out` at 0.7995 V, `vint` at 0.815 V and `iref` at 0.9655 V by 20 ms (copy of its deck with the start-up bench's sources, 270 CPU seconds), so the failure is numerical.
+
+- Seeds that follow the corner through vdd, fitted to the operating points of one testmode sample at each corner (a PMOS source-gate voltage of 0.81, 0.69 and 0.57 V at slow, tt and fast, iref at 0.960, 0.887 and 0.808 V), converged sample 2 at tt by gmin stepping in 21 s, and sample 2 at slow in 21 s instead of the 93 s transient fallback, but not sample 6 at slow (`signoff sim` of testmode, run folder build/runs/testmode_seeds, 23 of 24 runs). They also lost the DC solution of the noise deck at slow, which runs at 85 C, where vdd no longer tells the temperature, and its transient fallback read an ENC of 180.8 e against 92.9 e from the DC solution of the same deck in CI (run folder build/runs/chk_noise). The seeds went back to the fixed ones, and the noise bench now fails a run whose operating point came from any transient fallback, as its small-signal analysis was seen to go wrong from one.
+- Tried on sample 6 at slow, each on a copy of its deck: seeds 0.01 to 0.1 V apart (one set converged, three failed), a supply ramp of 100 us or 1 ms in the transient fallback (both failed, the first after 335 s), `itl1=1000`, `gminsteps=50 srcsteps=50` and `gminfactor=2` (all failed). The sparse solver converged in 77 s against KLU's 20 s, and a shunt of 1e14 Ohm instead of 1e15 from every node converged by gmin stepping in 23 s.
+- The testmode deck now sets the 1e14 Ohm shunt for itself. It adds 22 to 30 fA at the CSA input, on both sides of a gain ratio that leakage does not enter; the other benches keep 1e15, because every run of theirs converged with it and a change would reshuffle which samples converge.
+
 ### Bias, drawn first
 
 - The ten 15 pF MOS capacitors are two fingers each, 341 um wide (340 um came out 0.3% low), and each filter resistor is two folded rhigh segments. A comparison deck of old and new parts gave every resistance and capacitance within 0.03% at the three corners. The block would have extracted about 450 MOS fingers and 51 resistors; it extracts 84 PMOS, 49 NMOS, 8 rhigh and 3 rppd.
@@ -322,7 +330,7 @@ Most of the stability and testmode time was operating points that fell back to t
 - With the shaper extracted, every operating point of the stability deck failed at tt, and the 50 ms transient left the CSA 20 dB short of its loop gain at 1 kHz; seeds on `pzin`, `gout` and `out` mend it.
 - The worst shaper loop lost 3 to 4 degrees with the leaf drawn (61.3 at tt against 66.5 on the schematic). The compensation networks sit about 300 um from the amplifiers, across the capacitor array, and their wires add to the compensation nodes. The margin is still 16 degrees above the 45 that the row asks; moving the networks beside the amplifiers is left to the assembled macro.
 - The planted R2 fault now leaves one R2 strip out of `layout/shaper.py`, and the fault's `build` reruns the script, so the copy's GDS holds the slip; it gives 44.479 mV/fC at slow (`signoff run`, faults stage).
-- Row `shaper_gain` (signoff/shaper.toml): the peak of `out` over an ideal step with the gain stage's 0.96 us decay, 1.928, 1.939 and 1.915 at tt, slow and fast against 1.905 to 2.329. The window is the channel's 45 to 55 mV/fC divided by the front end's 23.62 mV/fC at tt, and it is used at every corner, while the front end's own gain moves (21.91 and 25.57 mV/fC at slow and fast), so the row judges the leaf's transfer alone; the channel's gain rows with the leaf extracted are the check of the product. The leaf is 526 x 246 um, 129600 um2.
+- Row `shaper_gain` (signoff/shaper.toml): the peak of `out` over an ideal step with the gain stage's 0.96 us decay, 1.928, 1.939 and 1.915 at tt, slow and fast against 1.905 to 2.329. The window is the channel's 45 to 55 mV/fC divided by the front end's 23.62 mV/fC at tt, and it is used at every corner, while the front end's own gain moves (21.91 and 25.57 mV/fC at slow and fast), so the row judges the leaf's transfer alone; the channel's gain rows with the leaf extracted are the check of the product. The leaf is 526 x 246 um, 129597 um2.
 
 ## Threshold dispersion with every leaf drawn (R31)
 
