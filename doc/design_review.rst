@@ -306,7 +306,8 @@ Figures from those runs are in the design notes.
        leaves and two modes would take it past what a two-core machine runs in 120 minutes.
      - Binding (CI time)
      - A budget of 150 CPU minutes for the whole ``.ci/run``, measured as user and system
-       time and recorded with each landing.
+       time and recorded with each landing: 135.6 CPU minutes and 29 min 8 s of wall time
+       with every leaf drawn, after the operating points that fell back were seeded.
      - CI time in the design notes
    * - R33
      - Rd's current noise is 23% of the output noise power at fast and 85 C (42.8 e of

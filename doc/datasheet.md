@@ -2,7 +2,7 @@
 
 Galdre is one readout channel for a CdTe pixel spectrometer on IHP SG13G2. A charge-sensitive amplifier with a single PMOS input and continuous transistor reset integrates the detector charge. A pole-zero stage built from twenty copies of the CSA's own reset transistor and feedback capacitor differentiates it, so that the pulse does not depend on detector leakage, and an RC² shaper gives a 2 us peaking time at 50 mV/fC. A slow baseline holder keeps the output at its reference, and a continuous-time discriminator fires `hit`. On-chip injection and a small test-mode sequencer let a tester characterise every channel with no detector attached.
 
-The analog channel runs from 3.3 V on the kit's sg13_hv devices, rppd and rhigh resistors and cap_cmim capacitors. The sequencer and the `hit` and `inj` logic run from the 1.2 V core supply on the kit's standard cells. The CSA and the pole-zero and gain stage are drawn as one cell, `front_end`.
+The analog channel runs from 3.3 V on the kit's sg13_hv devices, rppd and rhigh resistors and cap_cmim capacitors. The sequencer and the `hit` and `inj` logic run from the 1.2 V core supply on the kit's standard cells. Every block is drawn from the kit's PCells as its own leaf: the CSA with the pole-zero and gain stage as `front_end`, and `shaper`, `blh`, `discriminator`, `injection` and `bias`.
 
 ## Block diagram
 
@@ -50,37 +50,37 @@ The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, resistors and capacito
 
 ## Electrical characteristics
 
-Min and max are over the three corners, with 0 and 20 pA where a row has leakage. Every transistor figure is from the extracted front end with the other blocks as schematics: the whole `signoff run signoff/galdre.toml` in `.ci/run` on a clean clone of commit 5fa7296 ("CI run" below). Model figures are from the Verilog-A model with the parameters that the `model` bench takes from block simulations at each corner.
+Min and max are over the three corners, with 0 and 20 pA where a row has leakage. Every transistor figure is from the channel with all six leaves extracted: the whole `signoff run signoff/galdre.toml` in `.ci/run` on a clean clone of commit 42e1a44 ("CI run" below). Model figures are from the Verilog-A model with the parameters that the `model` bench takes from block simulations of the extracted leaves at each corner; the block figures at the end of the table are from the same benches in the `make linearity` runs.
 
 | Characteristic | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|
-| Charge gain with 3 pF (mV/fC) | 45.24 (slow) | 49.55 | 54.72 (fast) | 45 to 55 | extracted, CI run, `channel` |
-| Peaking time (us) | 1.630 (fast) | 1.964 | 2.332 (slow) | 1.6 to 2.4 | extracted, CI run, `channel` |
-| INL, 0.25 to 28 fC, 20 pA (% of full scale) | | 0.038 | 0.038 (tt) | 1 | extracted, CI run, `linearity` (ten charges) |
-| INL, 0.25 to 28 fC in 112 steps (% of full scale) | | 0.010 | 0.027 (slow) | | model, `make linearity` |
-| ENC with 3 pF and 20 pA at 85 C (e rms) | 89.4 (fast) | 91.0 | 93.7 (slow) | 150, stretch 100 | extracted, CI run, `noise` (.noise estimate) |
-| Undershoot after 28 fC (% of peak) | | | 0.014 (tt) | 1 | extracted, CI run, `leakage` |
-| Baseline shift, 0 to 20 pA (% of 28 fC peak) | | 0.002 | 0.059 (slow) | 1 | extracted, CI run, `baseline` |
-| Test-mode gain error, 8 mismatch samples (%) | | 0.77 | 0.97 (fast) | 3 | extracted, CI run, `testmode` |
+| Charge gain with 3 pF (mV/fC) | 45.25 (slow) | 49.51 | 54.63 (fast) | 45 to 55 | extracted, CI run, `channel` |
+| Peaking time (us) | 1.633 (fast) | 1.965 | 2.328 (slow) | 1.6 to 2.4 | extracted, CI run, `channel` |
+| INL, 0.25 to 28 fC, 20 pA (% of full scale) | 0.003 (tt) | 0.003 | 0.030 (fast) | 1 | extracted, CI run, `linearity` (ten charges) |
+| INL, 0.25 to 28 fC in 112 steps (% of full scale) | 0.009 (fast) | 0.010 | 0.028 (slow) | | model, `make linearity` |
+| ENC with 3 pF and 20 pA at 85 C (e rms) | 88.6 (fast) | 90.3 | 92.9 (slow) | 150, stretch 100 | extracted, CI run, `noise` (.noise estimate) |
+| Undershoot after 28 fC (% of peak) | | 0.010 | 0.024 (slow) | 1 | extracted, CI run, `leakage` |
+| Baseline shift, 0 to 20 pA (% of 28 fC peak) | | 0.001 | 0.003 (fast) | 1 | extracted, CI run, `baseline` |
+| Test-mode gain error, 8 mismatch samples (%) | | 1.46 | 1.76 (fast) | 3 | extracted, CI run, `testmode` |
 | Power, idle at 3.3 V (mW) | | 1.86 | | 2.0 | extracted, CI run, `power` |
-| Threshold dispersion, 16 mismatch samples (fC sigma) | | 0.1035 | | 0.1 (stretch) | extracted, CI run, `dispersion`; not met |
-| Phase margin, CSA, with and without detector (deg) | 82.9 (slow) | 84.4 | 85.9 (fast) | 45 | extracted, CI run, `stability` |
-| Phase margin, gain stage (deg) | 98.2 (fast) | 98.6 | 98.7 (slow) | 45 | extracted, CI run, `stability` |
-| Phase margin, worst shaper loop (deg) | 55.2 (fast) | 66.5 | 77.7 (slow) | 45 | extracted, CI run, `stability` |
-| Phase margin, baseline holder (deg) | 89.3 (slow) | 89.5 | 89.8 (fast) | 45 | extracted, CI run, `stability` |
-| Start-up to baseline within 1% (ms) | 8.0 (fast) | 10.3 | 11.4 (slow) | 50 | extracted, CI run, `startup` |
+| Threshold dispersion, 16 mismatch samples (fC sigma) | | 0.0337 | | 0.1 (stretch) | extracted, CI run, `dispersion`; 0.0438 over 64 samples outside CI |
+| Phase margin, CSA, with and without detector (deg) | 84.0 (slow) | 85.3 | 86.6 (fast) | 45 | extracted, CI run, `stability` |
+| Phase margin, gain stage (deg) | 98.2 (fast) | 98.8 | 99.0 (slow) | 45 | extracted, CI run, `stability` |
+| Phase margin, worst shaper loop (deg) | 51.1 (fast) | 61.3 | 71.6 (slow) | 45 | extracted, CI run, `stability` |
+| Phase margin, baseline holder (deg) | 88.1 (slow) | 88.3 | 88.7 (fast) | 45 | extracted, CI run, `stability` |
+| Start-up to baseline within 1% (ms) | 8.0 (fast) | 10.7 | 11.9 (slow) | 50 | extracted, CI run, `startup` |
 | Hits of three strobes (10, 1, 10 fC, vth near 4 fC) counted by the sequencer | 2 | 2 | 2 | exactly 2 | extracted, CI run, `function` (d_cosim) |
-| Model against transistors, peak amplitude, worst of 1 to 28 fC (%) | 0.39 (slow) | 0.50 | 0.69 (fast) | 2 | model and extracted, CI run, `model` |
-| Discriminator hysteresis (mV) | 4.13 (slow) | 5.27 | 6.13 (fast) | | schematic, `model` bench, discriminator deck |
-| Discriminator delay, 50 mV overdrive (ns) | 74.7 (slow) | 81.9 | 88.6 (fast) | | schematic, `model` bench, discriminator deck |
-| Injection capacitance Cinj (fF) | 44.9 (fast) | 49.8 | 54.7 (slow) | | schematic, `model` bench, injection deck |
-| Plate return current after inj falls (nA) | 49.9 (slow) | 50.4 | 50.4 (fast) | | schematic, `model` bench, injection deck |
+| Model against transistors, peak amplitude, worst of 1 to 28 fC (%) | 0.38 (slow) | 0.50 | 0.68 (fast) | 2 | model and extracted, CI run, `model` |
+| Discriminator hysteresis (mV) | 4.23 (slow) | 5.44 | 6.37 (fast) | | extracted, `model` bench, discriminator deck |
+| Discriminator delay, 50 mV overdrive (ns) | 105.4 (slow) | 113.8 | 121.0 (fast) | | extracted, `model` bench, discriminator deck |
+| Injection capacitance Cinj (fF) | 45.4 (fast) | 50.2 | 55.2 (slow) | | extracted, `model` bench, injection deck |
+| Plate return current after inj falls (nA) | 47.1 (slow) | 48.2 | 48.6 (fast) | | extracted, `model` bench, injection deck |
 
-The ENC is estimated from ngspice's `.noise` of the whole channel, since its devices are silent in a transient. The CI run's tt column of each row is the typical value. The mismatch rows are at tt only.
+The ENC is estimated from ngspice's `.noise` of the whole channel, since its devices are silent in a transient. The CI run's tt column of each row is the typical value. The test-mode row takes the worst of 8 mismatch samples at each corner, and its typical value is the worst at tt; the dispersion row is at tt only.
 
 ## Plots
 
-Output pulses at 1, 5, 10, 20 and 28 fC with 3 pF and 20 pA, extracted front end at tt (the transistor side of the `model` bench run that `make linearity` made at tt, build/linearity/run_tt):
+Output pulses at 1, 5, 10, 20 and 28 fC with 3 pF and 20 pA, every leaf extracted, at tt (the transistor side of the `model` bench run that `make linearity` made at tt, build/linearity/run_tt):
 
 ![Pulses](pulses.png)
 
@@ -88,7 +88,7 @@ INL of the model at the three corners, 112 charges from 0.25 to 28 fC (`make lin
 
 ![INL](inl.png)
 
-Output noise density at fast and 85 C with 3 pF and 20 pA, extracted front end (`signoff sim signoff/galdre.toml noise --corner fast`):
+Output noise density at fast and 85 C with 3 pF and 20 pA, every leaf extracted (`signoff sim signoff/galdre.toml noise --corner fast`, run folder build/runs/noise_fast6, ENC 88.6 e):
 
 ![Noise](noise.png)
 
@@ -96,7 +96,7 @@ S-curve of the model with the sequencer in d_cosim at tt, six points of 160 stro
 
 ![S-curve](scurve.png)
 
-Simulated line spectrum of 241Am, 57Co and 137Cs from the model's response at tt and the ENC at fast and 85 C (`python3 -m galdre.spectrum` through doc/plots.py):
+Simulated line spectrum of 241Am, 57Co and 137Cs from the model's response at tt (build/linearity/tt.txt) and the ENC at fast and 85 C (88.6 e), with CdTe's Fano factor of 0.14 (`python3 -m galdre.spectrum` through doc/plots.py). The 661.7 keV line is 1.76 keV wide, against 0.92 keV from the electronic noise alone:
 
 ![Spectrum](spectrum.png)
 
@@ -131,7 +131,7 @@ The stock OpenROAD flow routes the sequencer on the kit's standard cells (flow/r
 
 ## Model
 
-model/channel.va describes the channel by its equations, in continuous time only, with the channel's ports. Its parameters at each corner come from block decks in benches/model, run by the `model` bench at that corner: the extracted front end with the shaper as its load, the shaper with the channel's loads, the holder, the discriminator and the injection. None is taken from the channel's own pulses. The table gives them as the `make linearity` runs of the `model` bench found them.
+model/channel.va describes the channel by its equations, in continuous time only, with the channel's ports. Its parameters at each corner come from block decks in benches/model, run by the `model` bench at that corner on the extracted leaves: the front end with the shaper as its load, the shaper with the channel's loads, the holder, the discriminator and the injection. None is taken from the channel's own pulses. The table gives them as the `make linearity` runs of the `model` bench found them.
 
 | Parameter | Unit | tt | slow | fast |
 |---|---|---|---|---|
@@ -163,7 +163,7 @@ C2 and Rd are the model's effective elements from a fit of the front end's charg
 
 ## Area and layout
 
-Every block is drawn as its own leaf from the kit's PCells, one KLayout script each under `layout/`, and passes DRC, LVS and extraction in its own configuration (`signoff run signoff/CELL.toml`). The channel's sign-off simulates all six extracted; the routes between the leaves are wire loads from a floorplan until the channel is assembled as one macro (design notes, floorplan).
+Every block is drawn as its own leaf from the kit's PCells, one KLayout script each under `layout/`, and passes DRC, LVS and extraction in its own configuration (`signoff run signoff/CELL.toml`; areas from the CI run's `CELL.area_um2`). The channel's sign-off simulates all six extracted; the routes between the leaves are wire loads from a floorplan until the channel is assembled as one macro (design notes, floorplan).
 
 | Leaf | Size (um) | Area (um2) | Holds |
 |---|---|---|---|
@@ -182,5 +182,5 @@ The six leaves hold 315447 um2, 0.315 mm2, most of it the shaper's capacitors an
 
 ## Rows not met
 
-- Threshold dispersion, stretch row: 0.1035 fC sigma over 16 mismatch samples with the extracted front end, against 0.1 (0.065 fC on the schematic with the same seed). The cause of the larger extracted figure was not found.
-- At the crossings of passives against transistors, outside CI (`make crossings`): the peaking time is 1.583 us at ss, -40 C and 3.0 V with bcs passives (limit 1.6), and the gain is 55.05 and 44.98 mV/fC at the two passive crossings (limits 55 and 45). The kit's passives alone fill both windows (design notes, R13). The CSA block testbench gives no figure at ss, -40 C and 3.0 V.
+- At the crossings of passives against transistors, outside CI (`make crossings`, last run with only the front end drawn): the peaking time is 1.583 us at ss, -40 C and 3.0 V with bcs passives (limit 1.6), and the gain is 55.05 and 44.98 mV/fC at the two passive crossings (limits 55 and 45). The kit's passives alone fill both windows (design notes, R13). The CSA block testbench gives no figure at ss, -40 C and 3.0 V.
+- The second peaking time (1 us on `tsel`) and the peak-and-hold stage are not built yet.

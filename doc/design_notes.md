@@ -283,6 +283,10 @@ The first clean-clone CI with every leaf extracted (commit 4b58d09) failed on `t
 - Tried on sample 6 at slow, each on a copy of its deck: seeds 0.01 to 0.1 V apart (one set converged, three failed), a supply ramp of 100 us or 1 ms in the transient fallback (both failed, the first after 335 s), `itl1=1000`, `gminsteps=50 srcsteps=50` and `gminfactor=2` (all failed). The sparse solver converged in 77 s against KLU's 20 s, and a shunt of 1e14 Ohm instead of 1e15 from every node converged by gmin stepping in 23 s.
 - The testmode deck now sets the 1e14 Ohm shunt for itself. It adds 22 to 30 fA at the CSA input, on both sides of a gain ratio that leakage does not enter; the other benches keep 1e15, because every run of theirs converged with it and a change would reshuffle which samples converge.
 
+### CI time with every leaf drawn (R32)
+
+`.ci/run` on a clean clone of commit 42e1a44 with an empty HOME, with nothing else running, was green in 29 min 8 s on 8 cores, with 7921 s of user and 218 s of system time, 135.6 CPU minutes (`/usr/bin/time -v`), within the 150 that R32 allows. All seven configurations ended SIGNOFF PASS; the channel's spec stage took 1018 s and its faults stage 500 s of wall time. The clean-clone run before it, of commit 4b58d09, took 28 min 15 s and 132.9 CPU minutes and failed on the two testmode samples above. The leaves' own configurations take 25 to 137 s of wall time each (DRC 20 to 24 s, LVS and extraction 1 to 22 s each, their rows 4 to 104 s). The 1 us mode and the peak-and-hold stage of the next issues have 14 CPU minutes left inside the budget, so their rows need short benches.
+
 ### Bias, drawn first
 
 - The ten 15 pF MOS capacitors are two fingers each, 341 um wide (340 um came out 0.3% low), and each filter resistor is two folded rhigh segments. A comparison deck of old and new parts gave every resistance and capacitance within 0.03% at the three corners. The block would have extracted about 450 MOS fingers and 51 resistors; it extracts 84 PMOS, 49 NMOS, 8 rhigh and 3 rppd.
@@ -328,7 +332,7 @@ The first clean-clone CI with every leaf extracted (commit 4b58d09) failed on `t
 - R1, R2 and R3 share one run of rppd strips with end dummies, R1 and R3 spread through R2; the divider is 6 and 44 units of twice the length in one run, its top units in the middle. C1 and C2 are 100 and 12 units of one MIM size (15.785 um) in an array with a ring of dummies, C2 as a cross at its centre with `out` on its top plate. The unit is sized so that the extracted C1 and C2, plate edges and wiring included, keep their schematic values. The filter resistor is two folded rhigh segments and each MOS capacitor two 170 um fingers. The amplifier pairs and their mirror loads are ABBA.
 - `sum`, `vr`, `vrdiv` and `vbuf` are ports of the leaf, so the stability bench injects and reads at the channel-level nets `shaper_sum`, `shaper_vr`, `shaper_vrdiv` and `shaper_vbuf`.
 - With the shaper extracted, every operating point of the stability deck failed at tt, and the 50 ms transient left the CSA 20 dB short of its loop gain at 1 kHz; seeds on `pzin`, `gout` and `out` mend it.
-- The worst shaper loop lost 3 to 4 degrees with the leaf drawn (61.3 at tt against 66.5 on the schematic). The compensation networks sit about 300 um from the amplifiers, across the capacitor array, and their wires add to the compensation nodes. The margin is still 16 degrees above the 45 that the row asks; moving the networks beside the amplifiers is left to the assembled macro.
+- The worst shaper loop lost 3 to 4 degrees with the leaf drawn (61.3, 71.6 and 51.1 degrees at tt, slow and fast against 65.1, 76.1 and 54.1 on the schematic, CI run of commit 42e1a44 and run folder build/runs/sch_stability). The compensation networks sit about 300 um from the amplifiers, across the capacitor array, and their wires add to the compensation nodes. At fast the margin is 6 degrees above the 45 that the row asks, the least of any loop; moving the networks beside the amplifiers is left to the assembled macro.
 - The planted R2 fault now leaves one R2 strip out of `layout/shaper.py`, and the fault's `build` reruns the script, so the copy's GDS holds the slip; it gives 44.479 mV/fC at slow (`signoff run`, faults stage).
 - Row `shaper_gain` (signoff/shaper.toml): the peak of `out` over an ideal step with the gain stage's 0.96 us decay, 1.928, 1.939 and 1.915 at tt, slow and fast against 1.905 to 2.329. The window is the channel's 45 to 55 mV/fC divided by the front end's 23.62 mV/fC at tt, and it is used at every corner, while the front end's own gain moves (21.91 and 25.57 mV/fC at slow and fast), so the row judges the leaf's transfer alone; the channel's gain rows with the leaf extracted are the check of the product. The leaf is 526 x 246 um, 129597 um2.
 
