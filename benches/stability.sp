@@ -74,9 +74,8 @@ meas ac csa_fu_det when tdb=0 fall=1
 meas ac csa_ph_det find tph when tdb=0 fall=1
 * The loop gain well below unity shows that the probe opens the loop in the extracted cells:
 * for the CSA about 30 dB at 1 kHz against 33 dB on the schematic at tt (design notes, R11);
-* each other loop prints its own below.
-meas ac csa_loop_gain_db find tdb at=1e3
-set csa_t1k = "$&csa_loop_gain_db"
+* each other loop measures its own below.
+meas ac csa_loop_gain_1khz_db find tdb at=1e3
 let pm = 180 + csa_ph_det - 360*floor((csa_ph_det + 180)/360)
 set pm_csa_det = "$&pm"
 alter ipcsa acmag = 0
@@ -119,8 +118,7 @@ let tdb = db(tgain)
 let tph = 180/pi*cph(tgain)
 meas ac gain_fu when tdb=0 fall=1
 meas ac gain_ph find tph when tdb=0 fall=1
-meas ac gain_loop_gain_db find tdb at=1e3
-set gain_t1k = "$&gain_loop_gain_db"
+meas ac gain_loop_gain_1khz_db find tdb at=1e3
 let pm = 180 + gain_ph - 360*floor((gain_ph + 180)/360)
 set pm_gain = "$&pm"
 alter ipgain acmag = 0
@@ -142,8 +140,7 @@ let tph = 180/pi*cph(tblh)
 meas ac blh_fu when tdb=0 fall=1
 set blh_unity = "$&blh_fu"
 meas ac blh_ph find tph when tdb=0 fall=1
-meas ac blh_loop_gain_db find tdb at=1
-set blh_t1 = "$&blh_loop_gain_db"
+meas ac blh_loop_gain_1hz_db find tdb at=1
 let pm = 180 + blh_ph - 360*floor((blh_ph + 180)/360)
 set pm_blh = "$&pm"
 alter ipblh acmag = 0
@@ -159,8 +156,7 @@ let tdb = db(tshp)
 let tph = 180/pi*cph(tshp)
 meas ac shp_fu when tdb=0 fall=1
 meas ac shp_ph find tph when tdb=0 fall=1
-meas ac shp_loop_gain_db find tdb at=1e3
-set shp_t1k = "$&shp_loop_gain_db"
+meas ac shaper_filter_loop_gain_1khz_db find tdb at=1e3
 let pm = 180 + shp_ph - 360*floor((shp_ph + 180)/360)
 set pm_shp = "$&pm"
 alter ipshp acmag = 0
@@ -172,8 +168,7 @@ let tdb = db(tbuf)
 let tph = 180/pi*cph(tbuf)
 meas ac buf_fu when tdb=0 fall=1
 meas ac buf_ph find tph when tdb=0 fall=1
-meas ac buf_loop_gain_db find tdb at=1e3
-set buf_t1k = "$&buf_loop_gain_db"
+meas ac shaper_buffer_loop_gain_1khz_db find tdb at=1e3
 let pm = 180 + buf_ph - 360*floor((buf_ph + 180)/360)
 set pm_buf = "$&pm"
 
@@ -185,11 +180,6 @@ let shaper_pm_deg = $pm_shp
 if $pm_buf < $pm_shp
   let shaper_pm_deg = $pm_buf
 end
-echo "csa_loop_gain_1khz_db = $csa_t1k"
-echo "gain_loop_gain_1khz_db = $gain_t1k"
-echo "blh_loop_gain_1hz_db = $blh_t1"
-echo "shaper_filter_loop_gain_1khz_db = $shp_t1k"
-echo "shaper_buffer_loop_gain_1khz_db = $buf_t1k"
 echo "csa_pm_detector_deg = $pm_csa_det"
 echo "csa_pm_testmode_deg = $pm_csa_tm"
 echo "csa_pm_deg = $&csa_pm_deg"

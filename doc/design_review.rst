@@ -351,8 +351,9 @@ Figures from those runs are in the design notes.
        extraction cost.
      - Binding (CI time)
      - Few-finger MOS capacitors and few-segment filter resistors, the bias leaf drawn first
-       and its cost measured, shared transients.
-     - CI time in the design notes
+       and its cost measured, and the operating points that fell back to the 50 ms transient
+       seeded: 135.6 CPU minutes for the whole ``.ci/run`` with every leaf drawn.
+     - ``.ci/run`` under ``/usr/bin/time -v``; CI time in the design notes
    * - R39
      - At 1 us a hit near threshold lasts 50 to 100 ns, under one clock of the sequencer's
        synchroniser.

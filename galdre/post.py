@@ -186,6 +186,8 @@ BENCHES = {
     "dispersion": dispersion,
     "startup": startup,
 }
+# benches whose small-signal analyses are taken only at a DC operating point
+DC_ONLY = {"noise"}
 
 
 def main(argv):
@@ -194,8 +196,7 @@ def main(argv):
         return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", Path.cwd()))
     try:
-        # the small-signal noise is taken only at a DC solution (measure.check_operating_points)
-        measure.check_operating_points(folder / "run.log", dc_only=argv[1] == "noise")
+        measure.check_operating_points(folder / "run.log", dc_only=argv[1] in DC_ONLY)
         measure.check_names(folder / "run.log")
         figures = BENCHES[argv[1]](folder)
     except measure.MeasurementError as error:

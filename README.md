@@ -58,9 +58,9 @@ Four planted faults are each caught in the faults stage of the same `.ci/run`: a
 
 ![The drawn leaves](doc/leaves_layout.png)
 
-The sheet shows the six drawn leaves side by side at one scale, from `make layout-png` (layout/pictures.py), which also draws doc/front_end_layout.png, the front end alone at a larger scale. The bias block's width is mostly its 150 pF of MOS filter capacitors and 49 mm of rhigh, and the shaper's is its array of 112 MIM units for C1 and C2 with their dummy ring. How the leaves are placed, and the wire loads of the routes between them, are in the design notes (floorplan).
+The sheet shows the six drawn leaves side by side at one scale, from `make layout-png` (layout/pictures.py), which also draws doc/front_end_layout.png, the front end alone at a larger scale. The bias block's width is mostly its 150 pF of MOS filter capacitors and 49 mm of rhigh (spice/bias.sp), and the shaper's is its array of 112 MIM units for C1 and C2 with their dummy ring. How the leaves are placed, and the wire loads of the routes between them, are in the design notes (floorplan).
 
-At the crossings of the ranges (`make crossings`, doc/crossings.md, last run with only the front end drawn; not rerun with every leaf drawn) the channel misses the gain window at both crossings of passives against transistors and the peaking-time window at the slow one (1.583 us); the design notes (R13) show that the kit's passives alone fill those windows. These crossings, and the second peaking time and the peak-and-hold stage that are not built yet, are listed in `signoff/pending` with their figures and reasons. Over 64 mismatch samples outside CI the threshold dispersion is 0.0438 fC, with a 90% confidence interval of 0.0383 to 0.0514 fC (design notes, R31).
+At the crossings of the ranges (`make crossings`, doc/crossings.md, last run with only the front end drawn; not rerun with every leaf drawn) the channel misses the gain window at both crossings of passives against transistors and the peaking-time window at the slow one (1.583 us); the design notes (R13) show that the kit's passives alone fill those windows. These crossings, and the second peaking time and the peak-and-hold stage that are not built yet, are listed in `signoff/pending` with their figures and reasons. Over 64 mismatch samples outside CI the threshold dispersion is 0.0438 fC, with a 90% confidence interval of 0.0383 to 0.0514 fC (`signoff sim signoff/galdre.toml dispersion --corner tt --samples 64`, run folder build/runs/dispersion_64b; design notes, R31).
 
 ## Ports
 
