@@ -306,8 +306,8 @@ Figures from those runs are in the design notes.
        leaves and two modes would take it past what a two-core machine runs in 120 minutes.
      - Binding (CI time)
      - A budget of 150 CPU minutes for the whole ``.ci/run``, measured as user and system
-       time and recorded with each landing: 135.6 CPU minutes and 29 min 8 s of wall time
-       with every leaf drawn, after the operating points that fell back were seeded.
+       time and recorded with each landing: 135.6 and 146.2 CPU minutes (29 min 8 s and
+       30 min 58 s of wall time) in two clean-clone runs with every leaf drawn.
      - CI time in the design notes
    * - R33
      - Rd's current noise is 23% of the output noise power at fast and 85 C (42.8 e of
@@ -352,7 +352,8 @@ Figures from those runs are in the design notes.
      - Binding (CI time)
      - Few-finger MOS capacitors and few-segment filter resistors, the bias leaf drawn first
        and its cost measured, and the operating points that fell back to the 50 ms transient
-       seeded: 135.6 CPU minutes for the whole ``.ci/run`` with every leaf drawn.
+       seeded: 135.6 and 146.2 CPU minutes in two clean-clone runs of ``.ci/run`` with every
+       leaf drawn.
      - ``.ci/run`` under ``/usr/bin/time -v``; CI time in the design notes
    * - R39
      - At 1 us a hit near threshold lasts 50 to 100 ns, under one clock of the sequencer's

@@ -15,7 +15,7 @@ Galdre is one readout channel for a CdTe pixel spectrometer on IHP SG13G2. It tu
 
 ## Results
 
-Each cell gives the schematic figure, then the extracted one, and where the model gives the figure it comes first (model / schematic / extracted). The extracted figures are the signed-off ones: `.ci/run` on a clean clone of commit 42e1a44 with an empty HOME, whose `signoff run signoff/galdre.toml` simulates every bench with all six leaves extracted from their layouts (green in 29 min 8 s on 8 cores with 135.6 CPU minutes, every configuration SIGNOFF PASS, all 22 rows met). The schematic figures are from `signoff sim signoff/galdre.toml BENCH --schematic` of every bench at every corner, with the benches of commit 4b58d09 (run folders build/runs/sch_BENCH); the testmode deck has since taken a larger node shunt, which no schematic run has used. The model figures are from the `model` bench runs that `make linearity` made at each corner with every leaf extracted (build/linearity/run_CORNER, commit 2d63a9f's benches), with 3 pF and 20 pA: the gain and peaking time of their 10 fC pulse and the INL of the 112-charge record. Slow is ss, 3.0 V, -40 C with resistors and capacitors wcs; fast is ff, 3.6 V, 85 C with bcs. Rows with leakage give the worse of 0 and 20 pA, the noise rows are at 85 C, and rows with mismatch give the worst of their samples. The sequencer and flow rows hold at one corner, because the RTL runs in Icarus and the flow times the routed sequencer at the kit's slow and fast Liberty corners itself. A dash marks a schematic run without a figure: the schematic start-up run at tt stopped at 1.02 ms with "timestep too small" at the bias line `ibdisc`, while the extracted channel starts at every corner; that schematic failure was not traced. On the schematic the gain at fast is 55.01 mV/fC, 0.02% over the limit, and the extracted channel, which is what is signed off, is 54.63.
+Each cell gives the schematic figure, then the extracted one, and where the model gives the figure it comes first (model / schematic / extracted). The extracted figures are the signed-off ones: `.ci/run` on a clean clone of commit b0924a2 in a fresh temporary folder with an empty HOME, whose `signoff run signoff/galdre.toml` simulates every bench with all six leaves extracted from their layouts (green, every configuration SIGNOFF PASS, all 22 rows met; the clean clone of commit 42e1a44 gave the same figures to the last digit shown). The schematic figures are from `signoff sim signoff/galdre.toml BENCH --schematic` of every bench at every corner, with the benches of commit 4b58d09 (run folders build/runs/sch_BENCH); the testmode deck has since taken a larger node shunt, which no schematic run has used. The model figures are from the `model` bench runs that `make linearity` made at each corner with every leaf extracted (build/linearity/run_CORNER, commit 2d63a9f's benches), with 3 pF and 20 pA: the gain and peaking time of their 10 fC pulse and the INL of the 112-charge record. Slow is ss, 3.0 V, -40 C with resistors and capacitors wcs; fast is ff, 3.6 V, 85 C with bcs. Rows with leakage give the worse of 0 and 20 pA, the noise rows are at 85 C, and rows with mismatch give the worst of their samples. The sequencer and flow rows hold at one corner, because the RTL runs in Icarus and the flow times the routed sequencer at the kit's slow and fast Liberty corners itself. A dash marks a schematic run without a figure: the schematic start-up run at tt stopped at 1.02 ms with "timestep too small" at the bias line `ibdisc`, while the extracted channel starts at every corner; that schematic failure was not traced. On the schematic the gain at fast is 55.01 mV/fC, 0.02% over the limit, and the extracted channel, which is what is signed off, is 54.63.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -54,7 +54,7 @@ Each drawn leaf has its own configuration, `signoff run signoff/CELL.toml`, with
 
 The six leaves hold 315447 um2. The routes between them are still wire loads in `spice/channel.sp`, from a floorplan of the six leaves in the design notes, until the channel is assembled as one macro.
 
-Four planted faults are each caught in the faults stage of the same `.ci/run`: a shaper R2 with one strip left out of the shaper's layout script, whose `build` reruns the script so that the copy's GDS holds the slip (gain at slow 44.49 mV/fC, signoff/galdre.toml), the layout's Mf source moved onto the CSA output (LVS, signoff/front_end.toml), the channel's input wire load written as 30 pF instead of 30 fF, which the model's block benches do not see (model agreement 7.49 to 10.59% over the three corners), and a sequencer that passes one strobe too many (21 sequencer-bench failures). The run took 29 min 8 s of wall time and 7921 s of user and 218 s of system time, 135.6 CPU minutes, within the 150 that CI allows (`/usr/bin/time -v`; design notes, CI time with every leaf drawn).
+Four planted faults are each caught in the faults stage of the same `.ci/run`: a shaper R2 with one strip left out of the shaper's layout script, whose `build` reruns the script so that the copy's GDS holds the slip (gain at slow 44.49 mV/fC, signoff/galdre.toml), the layout's Mf source moved onto the CSA output (LVS, signoff/front_end.toml), the channel's input wire load written as 30 pF instead of 30 fF, which the model's block benches do not see (model agreement 7.49 to 10.59% over the three corners), and a sequencer that passes one strobe too many (21 sequencer-bench failures). That run took 30 min 58 s of wall time on 8 cores and 8536 s of user and 233 s of system time, 146.2 CPU minutes, within the 150 that CI allows but by less than 4 minutes; the run of commit 42e1a44 took 29 min 8 s and 135.6 CPU minutes (`/usr/bin/time -v`; design notes, CI time with every leaf drawn). Outside the project's own workspace there is no `../shared/lock`, so signoff's lock check had nothing to compare in that run and said so (N/A).
 
 ![The drawn leaves](doc/leaves_layout.png)
 

@@ -285,7 +285,7 @@ The first clean-clone CI with every leaf extracted (commit 4b58d09) failed on `t
 
 ### CI time with every leaf drawn (R32)
 
-`.ci/run` on a clean clone of commit 42e1a44 with an empty HOME, with nothing else running, was green in 29 min 8 s on 8 cores, with 7921 s of user and 218 s of system time, 135.6 CPU minutes (`/usr/bin/time -v`), within the 150 that R32 allows. All seven configurations ended SIGNOFF PASS; the channel's spec stage took 1018 s and its faults stage 500 s of wall time. The clean-clone run before it, of commit 4b58d09, took 28 min 15 s and 132.9 CPU minutes and failed on the two testmode samples above. The leaves' own configurations take 25 to 137 s of wall time each (DRC 20 to 24 s, LVS and extraction 1 to 22 s each, their rows 4 to 104 s). The 1 us mode and the peak-and-hold stage of the next issues have 14 CPU minutes left inside the budget, so their rows need short benches.
+`.ci/run` on a clean clone of commit 42e1a44 with an empty HOME, with nothing else running, was green in 29 min 8 s on 8 cores, with 7921 s of user and 218 s of system time, 135.6 CPU minutes (`/usr/bin/time -v`), within the 150 that R32 allows. All seven configurations ended SIGNOFF PASS; the channel's spec stage took 1018 s and its faults stage 500 s of wall time. The clean-clone run before it, of commit 4b58d09, took 28 min 15 s and 132.9 CPU minutes and failed on the two testmode samples above. The leaves' own configurations take 25 to 137 s of wall time each (DRC 20 to 24 s, LVS and extraction 1 to 22 s each, their rows 4 to 104 s). A second clean-clone run, of commit b0924a2 (which renamed the stability bench's loop-gain figures), in a fresh temporary folder with an empty HOME and `HOME=$(mktemp -d) /usr/bin/time -v .ci/run`, was green in 30 min 57.7 s with 8536 s of user and 233 s of system time, 146.2 CPU minutes, with every figure the same as in the run before; its spec stage took 1131 s and its faults stage 454 s. Two runs of nearly the same tree thus differ by 10.6 CPU minutes, and the later one leaves under 4 minutes of the budget. The 1 us mode and the peak-and-hold stage of the next issues therefore need CPU time found elsewhere first; the largest parts measured here are testmode's 24 runs (852 to 1006 CPU seconds, sim testmode), start-up (290 CPU seconds at slow alone, sim startup, slow) and the model bench, about 180 CPU seconds a corner, which the input-load fault runs again at every corner. In a folder outside the project's workspace there is no `../shared/lock`, and signoff's lock check reported N/A there rather than a comparison.
 
 ### Bias, drawn first
 
