@@ -46,7 +46,7 @@ echo "galdre: long transient operating point"
 set wr_vecnames
 set wr_singlescale
 save v(out) v(cinjff) v(vinj_hi) v(vinj_lo)
-tran 20n 28u
+tran 40n 28u
 wrdata testmode.txt v(out) v(cinjff) v(vinj_hi) v(vinj_lo)
 .endc
 .end

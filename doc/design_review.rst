@@ -361,3 +361,8 @@ Figures from those runs are in the design notes.
      - Binding (1 us S-curve)
      - Take ``hit`` on its edge, or stretch it in the discriminator.
      - Not built yet: the 1 us mode is on the pending list
+   * - R40
+     - ss with wcs passives at 85 C peaks at 2.402 us, ff with bcs at -40 C at 1.578 us.
+     - Binding (peaking time)
+     - None within the kit's passives; a bias rising with temperature would.
+     - Pending rows ``peaking_time_slow_85c``, ``peaking_time_fast_m40c``

@@ -254,12 +254,18 @@ def scan_checks(relative, counts, trip, sigma_expected, far_counts):
     return misses, figures
 
 
-def run_scan(folder, header, netlist, temp):
+def run_scan(folder, header, netlist, temp, logic_failed=False):
     folder.mkdir(parents=True, exist_ok=True)
     osdi = model_bench.compile_model(folder)
     model_bench.write_spiceinit(folder, [osdi])
     includes = [header, netlist]
     params = model_bench.block_parameters(folder, includes, temp)
+
+    # The noise run and the co-simulations take most of the bench's time and mean little
+    # on logic that has already failed, so they are left out then, as one more failure.
+    if logic_failed:
+        return ["threshold scan not run, because the reset test or the directed runs failed"], {}
+
     enc = noise_enc(folder, includes)
     model_bench.write_model_instance(folder, params)
     gain, energy = impulse_energy(folder, header)
@@ -341,12 +347,12 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     temp = float(os.environ["SIGNOFF_TEMP"])
     figures, misses = sequencer_checks.run_directed(folder / "directed")
-    scan_misses, scan_figures = run_scan(folder / "scan", header, netlist, temp)
+    directed_failures = figures["reset_failures"] + figures["rtl_failures"] + figures["directed_failures"]
+    scan_misses, scan_figures = run_scan(folder / "scan", header, netlist, temp, directed_failures > 0)
     misses += scan_misses
     for text in misses:
         print(f"miss: {text}")
-    failures = (figures["reset_failures"] + figures["rtl_failures"] + figures["directed_failures"]
-                + len(scan_misses))
+    failures = directed_failures + len(scan_misses)
     for name, value in dict(figures, **scan_figures).items():
         print(f"{name} = {value:.6g}")
     print(f"scan_failures = {len(scan_misses)}")

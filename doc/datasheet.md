@@ -183,4 +183,5 @@ The six leaves hold 315447 um2, 0.315 mm2, most of it the shaper's capacitors an
 ## Rows not met
 
 - At the crossings of passives against transistors, outside CI (`make crossings`, last run with only the front end drawn): the peaking time is 1.583 us at ss, -40 C and 3.0 V with bcs passives (limit 1.6), and the gain is 55.05 and 44.98 mV/fC at the two passive crossings (limits 55 and 45). The kit's passives alone fill both windows (design notes, R13). The CSA block testbench gives no figure at ss, -40 C and 3.0 V.
+- The peaking time misses its window where the temperature adds to the passives' spread: 2.402 us at ss, 3.0 V and 85 C with resistors and capacitors wcs (limit 2.4), and 1.578 us at ff, 3.6 V and -40 C with them bcs (limit 1.6), extracted. The gain holds there, at 45.07 and 54.89 mV/fC. No mix of the kit's resistors narrows the spread, and the route found is a bias that rises with temperature (design notes, Peaking time over temperature).
 - The second peaking time (1 us on `tsel`) and the peak-and-hold stage are not built yet.

@@ -388,3 +388,47 @@ Until the channel is assembled as one macro, the routes between leaves are estim
 | bias | 310 to 747 | 0 to 272 | 437.4 x 271.6 |
 
 The signal runs left to right along the top row. The holder sits under the front end, so that `pzin`, the gain stage's virtual ground, stays short, and `out` runs back to it from the shaper's output, which it can drive. Each net's length on this plan, with a fifth more for bends and vias, times 0.07 fF/um (a 0.5 um Metal3 wire, from the kit's area and fringe capacitance of 12 aF/um2 and 31 aF/um) gives the loads in `spice/channel.sp`: `in` 30 fF (with about 300 um to the detector's bump pad above the channel), `out` 65 fF, the bias lines to the discriminator and the injection 30 fF, the other bias and reference lines 12 to 25 fF, and `pzin`, `gout` and `hit` 5 to 8 fF. Before the leaves were drawn these were 20 to 80 fF guesses. `pdiode` and `inj_plate` are ports only so that the benches can seed them, and have no route.
+
+## Peaking time over temperature
+
+The slow corner pairs wcs passives with -40 C and the fast corner bcs passives with 85 C, where the temperature takes back part of the passives' spread. At the other end of the range the two add, and the channel peaks outside 1.6 to 2.4 us. Runs with every leaf extracted (`signoff sim signoff/galdre.toml channel --corner slow --at temp=85 --at ileak=I`, and the same at fast with temp=-40, run folders build/runs/x20_*):
+
+| Transistors, passives, vdd, temperature | Leakage (pA) | Peaking time (us) | Gain (mV/fC) |
+|---|---|---|---|
+| ss, wcs, 3.0 V, 85 C | 0 | 2.4022 | 45.069 |
+| ss, wcs, 3.0 V, 85 C | 20 | 2.4024 | 45.066 |
+| ss, wcs, 3.6 V, 85 C | 20 | 2.4000 | 45.097 |
+| ff, bcs, 3.6 V, -40 C | 0 | 1.5780 | 54.894 |
+| ff, bcs, 3.6 V, -40 C | 20 | 1.5783 | 54.892 |
+| ff, bcs, 3.0 V, -40 C | 0 | 1.5818 | 54.853 |
+
+The rows `peaking_time_slow_85c`, `gain_slow_85c`, `peaking_time_fast_m40c` and `gain_fast_m40c` in signoff/galdre.toml take the worse supply and leakage of each pair, which is the corner's own supply in both. The gain holds with 0.15% and 0.20% of room. Copies of the 0 pA decks at reltol 1e-4, and again with a 5 ns step ceiling, moved the gain by at most 0.010% and the peaking time by at most 0.007%, so the channel bench resolves that room.
+
+**Cause.** Both shaping time constants are rppd against cap_cmim. From wcs at 85 C to bcs at -40 C a 17.4 um rppd segment goes from 9961 to 8025 Ohm (1.241) and rhigh spans 1.251, against cap_cmim's 1.222, so the RC product spans 1.517 with rppd and 1.529 with rhigh before anything else (lone devices in ngspice with the kit's corner libraries). The peaking time moves a little less than RC, because the front end's rise of about 60 ns does not scale with it. That rise follows the transconductances, which fall as the temperature rises at fixed bias current: the gain-stage output peaks 178, 194 and 211 ns after the charge at -40, 27 and 85 C (tt with wcs passives, schematic, probes of `csaout` and `gout` in copies of the channel deck). It adds about 2% from -40 to 85 C, on top of rppd's own 1.9%. At 27 C the passives alone give ss and wcs against ff and bcs 2.3532/1.5967 = 1.474 on the schematic, which leaves 1.8% for the whole temperature range. Note that ff with bcs at 27 C is 1.5967 us on the schematic, so the window is narrow across the whole fast family; the extracted cells add about 0.4%.
+
+**Attempts.** Each was simulated on the schematic at the six tied crossings (ss with wcs at 3.0 V and ff with bcs at 3.6 V, at -40, 27 and 85 C) and at the two crossed ones of the pending list, with 10 fC and no leakage (scratch configurations under build/x20, `signoff sim ... channel`):
+
+| Corner | As built | 1: 6% rhigh | 1: 10% rhigh | 2: bias prop. to T | 3: bias prop. to T² |
+|---|---|---|---|---|---|
+| ss, wcs, 3.0 V, -40 C | 2.3180 | 2.3593 | 2.3891 | 2.3371 | 2.3605 |
+| ss, wcs, 3.0 V, 27 C | 2.3532 | 2.3690 | 2.3815 | 2.3532 | 2.3532 |
+| ss, wcs, 3.0 V, 85 C | 2.3924 | 2.3883 | 2.3871 | 2.3770 | 2.3636 |
+| ff, bcs, 3.6 V, -40 C | 1.5707 | 1.5713 | 1.5703 | 1.5866 | 1.6060 |
+| ff, bcs, 3.6 V, 27 C | 1.5967 | 1.5841 | 1.5746 | 1.5967 | 1.5967 |
+| ff, bcs, 3.6 V, 85 C | 1.6257 | 1.6027 | 1.5864 | 1.6128 | 1.6018 |
+| ss, bcs, 3.0 V, -40 C | 1.5762 | 1.5767 | 1.5759 | 1.5930 | 1.6134 |
+| ff, wcs, 3.6 V, 85 C | 2.3850 | 2.3808 | 2.3796 | 2.3704 | 2.3576 |
+| Span of the six tied crossings | 1.5231 | 1.5200 | 1.5214 | 1.4982 | 1.4803 |
+
+1. **rhigh in series with every time-constant resistor** (Rd, R1, R2 and R3, 6% and 10% of each as rhigh with the rppd segments shortened to keep the value at tt) to null or overturn rppd's coefficient. The span fell by 0.2% at most. At bcs and -40 C both resistors sit at their lowest, so the short end did not move, while rhigh's wider corner spread pulled ff with bcs at 27 and 85 C down to 1.584 and 1.586 us. The fast corner itself would then miss, so the change was left out.
+2. **Bias currents proportional to absolute temperature**, emulated by a reference current of 5 uA times T/300.15 K in the bench, so that the weak-inversion transconductances no longer fall as it warms. The span came to 1.498, and centred it leaves 0.06% at each end, below what a row can hold over extraction. The amplifiers take their currents from `iref` through mirrors, and the bias block's PTAT cell, which sets only the reset gate, gives nUt ln 4 over a resistor and so also carries the resistor's corner. Left out.
+3. **Bias currents proportional to T²**, emulated the same way, so that the front end's rise shortens as rppd lengthens. The span came to 1.480, which holds both ends with 0.66% of room once centred, and the crossed corners move inside too (1.613 and 2.358 us). No such generator exists in the channel. It is a new bias circuit, with its own start-up, corners and supply current (1.42 times at 85 C, 0.60 times at -40 C), and every row would have to be closed again on it, so it is beyond this fix and stays as the route for the pending rows.
+
+The two peaking-time rows stay on the pending list with their extracted figures, 2.402 us at ss, wcs and 85 C and 1.578 us at ff, bcs and -40 C. The gain rows beside them are met.
+
+### CI time with the rows over temperature
+
+The four rows add two extracted channel runs to CI, 73 and 78 CPU s on their own here. Two benches were made cheaper to keep CI within its 150 CPU minutes:
+
+- `testmode` steps at most 40 ns instead of 20 ns. Its first tt sample read 1.45972% against 1.46183% of gain error and took 37.5 instead of 49.2 CPU s (copies of that run's deck at both ceilings), and the 16 samples at slow and fast stayed within 0.59 to 1.75% (`signoff sim signoff/galdre.toml testmode --corner slow,fast`, run folder build/x20/tm40).
+- The sequencer bench leaves out its noise run and its co-simulations once the reset test or the directed runs have failed, and counts that as one more failure. The planted extra strobe now reads 7 failures in 205 CPU s against 21 in about 430 (`signoff sim` of a patched copy, tt). The block decks still run first, so the bench reads the channel's netlist either way.
