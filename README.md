@@ -66,11 +66,11 @@ At the crossings of the ranges (`make crossings`, doc/crossings.md, last run wit
 
 | Port | Direction | Domain | Function |
 |---|---|---|---|
-| in | inout | 3.3 V | Detector input, DC at the CSA input level (2.62 V at tt, 3.3 V, in the operating point of `signoff sim signoff/galdre.toml channel --corner tt`) |
+| in | inout | 3.3 V | Detector input for negative charge (electrons, a current out of `in`), with 0 to 20 pA of leakage out of `in`; DC at the CSA input level (2.62 V at tt, 3.3 V, in the operating point of `signoff sim signoff/galdre.toml channel --corner tt`) |
 | out | output | 3.3 V | Shaped output, baseline at vbl, positive pulses of 50 mV/fC, drives up to 1 pF |
 | hit | output | 1.2 V | High while out is above vth |
 | vth | input | 3.3 V | Discriminator threshold, absolute |
-| vbl | input | 3.3 V | Baseline reference, typically 0.8 V |
+| vbl | input | 3.3 V | Baseline reference, typically 0.8 V. The shaper's reference divider pushes 0.32 to 0.55 uA per channel into it (tt 0.43, slow 0.32, fast 0.55; `signoff sim spice/tb/blocks.toml shaper_tb --corner tt,slow,fast`, schematic, `ivbl_ua`), so its source must sink that current |
 | iref | input | 3.3 V | Reference current, 5 uA into the channel |
 | vinj_hi, vinj_lo | input | 3.3 V | Tester levels of the injection step (vinj_hi above vinj_lo) |
 | inj | input | 1.2 V | While high, the far plate of Cinj sits at vinj_lo |

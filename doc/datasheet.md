@@ -21,11 +21,11 @@ The analog channel runs from 3.3 V on the kit's sg13_hv devices, rppd and rhigh 
 
 | Pin | Direction | Domain | Function |
 |---|---|---|---|
-| in | inout | 3.3 V | Detector input, DC at the CSA input level (2.62 V at tt) |
+| in | inout | 3.3 V | Detector input for negative charge (electrons, a current out of `in`), with leakage out of `in`; DC at the CSA input level (2.62 V at tt) |
 | out | output | 3.3 V | Shaped output, baseline at vbl, positive pulses, drives up to 1 pF |
 | hit | output | 1.2 V | High while out is above vth |
 | vth | input | 3.3 V | Discriminator threshold, absolute |
-| vbl | input | 3.3 V | Baseline reference, 0.8 V |
+| vbl | input | 3.3 V | Baseline reference, 0.8 V. Sinks 0.32 to 0.55 uA per channel from the shaper's reference divider (tt 0.43, slow 0.32, fast 0.55; `signoff sim spice/tb/blocks.toml shaper_tb --corner tt,slow,fast`, schematic, `ivbl_ua`), so its source must sink that current |
 | iref | input | 3.3 V | Reference current, 5 uA into the channel |
 | vinj_hi, vinj_lo | input | 3.3 V | Tester levels of the injection step, vinj_hi above vinj_lo |
 | inj | input | 1.2 V | While high, the far plate of Cinj sits at vinj_lo (driven by the sequencer) |
@@ -40,10 +40,10 @@ The analog channel runs from 3.3 V on the kit's sg13_hv devices, rppd and rhigh 
 | vddd (V) | 1.08 | 1.2 | 1.32 |
 | Temperature (C) | -40 | 27 | 85 |
 | Detector capacitance (pF) | | 3 | |
-| Detector leakage (pA) | 0 | | 20 |
+| Detector leakage, out of `in` (pA) | 0 | | 20 |
 | iref (uA) | | 5 | |
 | vbl (V) | | 0.8 | |
-| Input charge (fC) | 0.25 | | 28 |
+| Input charge, negative (electrons, a current out of `in`) (fC) | 0.25 | | 28 |
 | Sequencer clock (MHz) | | 10 | |
 
 The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, resistors and capacitors wcs) and fast (ff, 3.6 V, 85 C, resistors and capacitors bcs), with vddd at 1.2, 1.08 and 1.32 V.
