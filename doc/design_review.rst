@@ -307,7 +307,9 @@ Figures from those runs are in the design notes.
      - Binding (CI time)
      - A budget of 150 CPU minutes for the whole ``.ci/run``, measured as user and system
        time and recorded with each landing: 135.6 and 146.2 CPU minutes (29 min 8 s and
-       30 min 58 s of wall time) in two clean-clone runs with every leaf drawn.
+       30 min 58 s of wall time) in two clean-clone runs with every leaf drawn, and
+       237.2 (53 min 26 s) on a slower machine with the rows over temperature, which is
+       on the pending list.
      - CI time in the design notes
    * - R33
      - Rd's current noise is 23% of the output noise power at fast and 85 C (42.8 e of

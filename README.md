@@ -15,7 +15,7 @@ Galdre is one readout channel for a CdTe pixel spectrometer on IHP SG13G2. It tu
 
 ## Results
 
-Each cell gives the schematic figure, then the extracted one, and where the model gives the figure it comes first (model / schematic / extracted). The extracted figures are the signed-off ones: `.ci/run` on a clean clone of commit b0924a2 in a fresh temporary folder with an empty HOME, whose `signoff run signoff/galdre.toml` simulates every bench with all six leaves extracted from their layouts (green, every configuration SIGNOFF PASS, all 22 rows met; the clean clone of commit 42e1a44 gave the same figures to the last digit shown). The schematic figures are from `signoff sim signoff/galdre.toml BENCH --schematic` of every bench at every corner, with the benches of commit 4b58d09 (run folders build/runs/sch_BENCH); the testmode deck has since taken a larger node shunt, which no schematic run has used. The model figures are from the `model` bench runs that `make linearity` made at each corner with every leaf extracted (build/linearity/run_CORNER, commit 2d63a9f's benches), with 3 pF and 20 pA: the gain and peaking time of their 10 fC pulse and the INL of the 112-charge record. Slow is ss, 3.0 V, -40 C with resistors and capacitors wcs; fast is ff, 3.6 V, 85 C with bcs. Rows with leakage give the worse of 0 and 20 pA, the noise rows are at 85 C, and rows with mismatch give the worst of their samples. The sequencer and flow rows hold at one corner, because the RTL runs in Icarus and the flow times the routed sequencer at the kit's slow and fast Liberty corners itself. A dash marks a schematic run without a figure: the schematic start-up run at tt stopped at 1.02 ms with "timestep too small" at the bias line `ibdisc`, while the extracted channel starts at every corner; that schematic failure was not traced. On the schematic the gain at fast is 55.01 mV/fC, 0.02% over the limit, and the extracted channel, which is what is signed off, is 54.63.
+Each cell gives the schematic figure, then the extracted one, and where the model gives the figure it comes first (model / schematic / extracted). The extracted figures are from `.ci/run` on a clean clone of commit c484933 with an empty HOME, whose `signoff run signoff/galdre.toml` simulates every bench with all six leaves extracted from their layouts (green; the six leaves' configurations SIGNOFF PASS, and the channel's SIGNOFF OPEN with 24 of its 26 rows met and the two peaking-time rows at the other end of the temperature range on the pending list). The figures of the rows that the clean clone of commit b0924a2 also ran are the same to the last digit shown, but for the test-mode gain error at fast (1.75 against 1.76%), whose bench now steps at most 40 ns. The schematic figures are from `signoff sim signoff/galdre.toml BENCH --schematic` of every bench at every corner, with the benches of commit 4b58d09 (run folders build/runs/sch_BENCH); the testmode deck has since taken a larger node shunt, which no schematic run has used. The model figures are from the `model` bench runs that `make linearity` made at each corner with every leaf extracted (build/linearity/run_CORNER, commit 2d63a9f's benches), with 3 pF and 20 pA: the gain and peaking time of their 10 fC pulse and the INL of the 112-charge record. Slow is ss, 3.0 V, -40 C with resistors and capacitors wcs; fast is ff, 3.6 V, 85 C with bcs. Rows with leakage give the worse of 0 and 20 pA, the noise rows are at 85 C, and rows with mismatch give the worst of their samples. The sequencer and flow rows hold at one corner, because the RTL runs in Icarus and the flow times the routed sequencer at the kit's slow and fast Liberty corners itself. A dash marks a schematic run without a figure: the schematic start-up run at tt stopped at 1.02 ms with "timestep too small" at the bias line `ibdisc`, while the extracted channel starts at every corner; that schematic failure was not traced. On the schematic the gain at fast is 55.01 mV/fC, 0.02% over the limit, and the extracted channel, which is what is signed off, is 54.63. The schematic figures of the last two rows are at 0 pA, from `signoff sim` of the channel bench in a scratch configuration with those two corners (run folder build/x20/split_sch), and there the gain at fast and -40 C is 55.28 mV/fC, over the limit, against 54.89 extracted.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -27,7 +27,7 @@ Each cell gives the schematic figure, then the extracted one, and where the mode
 | ENC, stretch (e rms) | 100 | 97.1 / 90.3 | 98.8 / 92.9 | 96.8 / 88.6 | met (stretch) |
 | Undershoot after 28 fC (% of peak) | 1 | 0.009 / 0.010 | 0.041 / 0.024 | 0.004 / 0.004 | met |
 | Baseline shift, 0 to 20 pA (% of 28 fC peak) | 1 | 0.001 / 0.001 | 0.003 / 0.002 | 0.004 / 0.003 | met |
-| Test-mode gain error, worst of 8 mismatch samples (%) | 3 | 0.73 / 1.46 | 0.46 / 1.20 | 0.99 / 1.76 | met |
+| Test-mode gain error, worst of 8 mismatch samples (%) | 3 | 0.73 / 1.46 | 0.46 / 1.20 | 0.99 / 1.75 | met |
 | Power, idle at 3.3 V (mW) | 2.0 | 1.86 / 1.86 |  |  | met |
 | Threshold dispersion, 16 mismatch samples (fC sigma, stretch) | 0.1 | 0.0594 / 0.0337 |  |  | met (stretch) |
 | Phase margin, CSA, worse of detector and test mode (deg) | 45 | 95.3 / 85.3 | 94.6 / 84.0 | 96.0 / 86.6 | met |
@@ -40,6 +40,8 @@ Each cell gives the schematic figure, then the extracted one, and where the mode
 | Sequencer flow, worst setup slack at slow and fast with 5% derate (ns) | 0 or more | 78.88 |  |  | met |
 | Sequencer flow, worst hold slack at slow and fast with 5% derate (ns) | 0 or more | 0.113 |  |  | met |
 | Sequencer flow, routing violations | 0 | 0 |  |  | met |
+| Peaking time, slow at 85 C and 20 pA, fast at -40 C and 0 pA (us) | 1.6 to 2.4 |  | 2.392 / 2.402 | 1.571 / 1.578 | missed (pending) |
+| Charge gain with 3 pF, slow at 85 C and 20 pA, fast at -40 C and 0 pA (mV/fC) | 45 to 55 |  | 45.37 / 45.07 | 55.28 / 54.89 | met |
 
 Each drawn leaf has its own configuration, `signoff run signoff/CELL.toml`, with DRC, LVS, extraction and one row on the figure that the channel's budget leans on most (same CI run; the window of each row and its reason are in the row's `about`):
 
@@ -54,13 +56,13 @@ Each drawn leaf has its own configuration, `signoff run signoff/CELL.toml`, with
 
 The six leaves hold 315447 um2. The routes between them are still wire loads in `spice/channel.sp`, from a floorplan of the six leaves in the design notes, until the channel is assembled as one macro.
 
-Four planted faults are each caught in the faults stage of the same `.ci/run`: a shaper R2 with one strip left out of the shaper's layout script, whose `build` reruns the script so that the copy's GDS holds the slip (gain at slow 44.49 mV/fC, signoff/galdre.toml), the layout's Mf source moved onto the CSA output (LVS, signoff/front_end.toml), the channel's input wire load written as 30 pF instead of 30 fF, which the model's block benches do not see (model agreement 7.49 to 10.59% over the three corners), and a sequencer that passes one strobe too many (21 sequencer-bench failures). That run took 30 min 58 s of wall time on 8 cores and 8536 s of user and 233 s of system time, 146.2 CPU minutes, within the 150 that CI allows but by less than 4 minutes; the run of commit 42e1a44 took 29 min 8 s and 135.6 CPU minutes (`/usr/bin/time -v`; design notes, CI time with every leaf drawn). Outside the project's own workspace there is no `../shared/lock`, so signoff's lock check had nothing to compare in that run and said so (N/A).
+Four planted faults are each caught in the faults stage of the same `.ci/run`: a shaper R2 with one strip left out of the shaper's layout script, whose `build` reruns the script so that the copy's GDS holds the slip (gain at slow 44.49 mV/fC, signoff/galdre.toml), the layout's Mf source moved onto the CSA output (LVS, signoff/front_end.toml), the channel's input wire load written as 30 pF instead of 30 fF, which the model's block benches do not see (model agreement 7.49 to 10.59% over the three corners), and a sequencer that passes one strobe too many (7 sequencer-bench failures, with the threshold scan left out once the directed runs fail). That run took 53 min 26 s of wall time on 8 cores and 14019 s of user and 211 s of system time, 237.2 CPU minutes, over the 150 that CI allows (`/usr/bin/time -v`). The benches did much the same work as in the CI of commit b0924a2, which took 146.2 CPU minutes, but this machine ran them slower (start-up at slow 540 s of wall time in CI against 290 CPU s alone, the model bench at tt 296 against about 180), so the budget is missed here and stays on the pending list (design notes, CI time with the rows over temperature). The clone sat beside the project's workspace, so signoff's lock check compared the locked files and passed.
 
 ![The drawn leaves](doc/leaves_layout.png)
 
 The sheet shows the six drawn leaves side by side at one scale, from `make layout-png` (layout/pictures.py), which also draws doc/front_end_layout.png, the front end alone at a larger scale. The bias block's width is mostly its 150 pF of MOS filter capacitors and 49 mm of rhigh (spice/bias.sp), and the shaper's is its array of 112 MIM units for C1 and C2 with their dummy ring. How the leaves are placed, and the wire loads of the routes between them, are in the design notes (floorplan).
 
-At the crossings of the ranges (`make crossings`, doc/crossings.md, last run with only the front end drawn; not rerun with every leaf drawn) the channel misses the gain window at both crossings of passives against transistors and the peaking-time window at the slow one (1.583 us); the design notes (R13) show that the kit's passives alone fill those windows. These crossings, and the second peaking time and the peak-and-hold stage that are not built yet, are listed in `signoff/pending` with their figures and reasons. Over 64 mismatch samples outside CI the threshold dispersion is 0.0438 fC, with a 90% confidence interval of 0.0383 to 0.0514 fC (`signoff sim signoff/galdre.toml dispersion --corner tt --samples 64`, run folder build/runs/dispersion_64b; design notes, R31).
+At the crossings of the ranges (`make crossings`, doc/crossings.md, last run with only the front end drawn; not rerun with every leaf drawn) the channel misses the gain window at both crossings of passives against transistors and the peaking-time window at the slow one (1.583 us); the design notes (R13) show that the kit's passives alone fill those windows. The slow and fast corners taken to the other end of the temperature range (the last two rows of the table) miss the peaking-time window by 0.1% and 1.4%, because the passives' spread and the temperature then add, and the route found, a bias that rises with temperature, is not built (design notes, Peaking time over temperature). These crossings and rows, and the second peaking time and the peak-and-hold stage that are not built yet, are listed in `signoff/pending` with their figures and reasons. Over 64 mismatch samples outside CI the threshold dispersion is 0.0438 fC, with a 90% confidence interval of 0.0383 to 0.0514 fC (`signoff sim signoff/galdre.toml dispersion --corner tt --samples 64`, run folder build/runs/dispersion_64b; design notes, R31).
 
 ## Ports
 

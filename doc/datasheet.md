@@ -50,18 +50,20 @@ The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, resistors and capacito
 
 ## Electrical characteristics
 
-Min and max are over the three corners, with 0 and 20 pA where a row has leakage. Every transistor figure is from the channel with all six leaves extracted: the whole `signoff run signoff/galdre.toml` in `.ci/run` on a clean clone of commit 42e1a44 ("CI run" below). Model figures are from the Verilog-A model with the parameters that the `model` bench takes from block simulations of the extracted leaves at each corner; the block figures at the end of the table are from the same benches in the `make linearity` runs.
+Min and max are over the three corners, with 0 and 20 pA where a row has leakage. Every transistor figure is from the channel with all six leaves extracted: the whole `signoff run signoff/galdre.toml` in `.ci/run` on a clean clone of commit c484933 ("CI run" below). Model figures are from the Verilog-A model with the parameters that the `model` bench takes from block simulations of the extracted leaves at each corner; the block figures at the end of the table are from the same benches in the `make linearity` runs.
 
 | Characteristic | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|
 | Charge gain with 3 pF (mV/fC) | 45.25 (slow) | 49.51 | 54.63 (fast) | 45 to 55 | extracted, CI run, `channel` |
 | Peaking time (us) | 1.633 (fast) | 1.965 | 2.328 (slow) | 1.6 to 2.4 | extracted, CI run, `channel` |
+| Peaking time, slow corner at 85 C and fast corner at -40 C (us) | 1.578 (fast, -40 C) | | 2.402 (slow, 85 C) | 1.6 to 2.4 (not met) | extracted, CI run, `channel` |
+| Charge gain, slow corner at 85 C and fast corner at -40 C (mV/fC) | 45.07 (slow, 85 C) | | 54.89 (fast, -40 C) | 45 to 55 | extracted, CI run, `channel` |
 | INL, 0.25 to 28 fC, 20 pA (% of full scale) | 0.003 (tt) | 0.003 | 0.030 (fast) | 1 | extracted, CI run, `linearity` (ten charges) |
 | INL, 0.25 to 28 fC in 112 steps (% of full scale) | 0.009 (fast) | 0.010 | 0.028 (slow) | | model, `make linearity` |
 | ENC with 3 pF and 20 pA at 85 C (e rms) | 88.6 (fast) | 90.3 | 92.9 (slow) | 150, stretch 100 | extracted, CI run, `noise` (.noise estimate) |
 | Undershoot after 28 fC (% of peak) | | 0.010 | 0.024 (slow) | 1 | extracted, CI run, `leakage` |
 | Baseline shift, 0 to 20 pA (% of 28 fC peak) | | 0.001 | 0.003 (fast) | 1 | extracted, CI run, `baseline` |
-| Test-mode gain error, 8 mismatch samples (%) | | 1.46 | 1.76 (fast) | 3 | extracted, CI run, `testmode` |
+| Test-mode gain error, 8 mismatch samples (%) | | 1.46 | 1.75 (fast) | 3 | extracted, CI run, `testmode` |
 | Power, idle at 3.3 V (mW) | | 1.86 | | 2.0 | extracted, CI run, `power` |
 | Threshold dispersion, 16 mismatch samples (fC sigma) | | 0.0337 | | 0.1 (stretch) | extracted, CI run, `dispersion`; 0.0438 over 64 samples outside CI |
 | Phase margin, CSA, with and without detector (deg) | 84.0 (slow) | 85.3 | 86.6 (fast) | 45 | extracted, CI run, `stability` |
@@ -183,5 +185,5 @@ The six leaves hold 315447 um2, 0.315 mm2, most of it the shaper's capacitors an
 ## Rows not met
 
 - At the crossings of passives against transistors, outside CI (`make crossings`, last run with only the front end drawn): the peaking time is 1.583 us at ss, -40 C and 3.0 V with bcs passives (limit 1.6), and the gain is 55.05 and 44.98 mV/fC at the two passive crossings (limits 55 and 45). The kit's passives alone fill both windows (design notes, R13). The CSA block testbench gives no figure at ss, -40 C and 3.0 V.
-- The peaking time misses its window where the temperature adds to the passives' spread: 2.402 us at ss, 3.0 V and 85 C with resistors and capacitors wcs (limit 2.4), and 1.578 us at ff, 3.6 V and -40 C with them bcs (limit 1.6), extracted. The gain holds there, at 45.07 and 54.89 mV/fC. No mix of the kit's resistors narrows the spread, and the route found is a bias that rises with temperature (design notes, Peaking time over temperature).
+- The peaking time misses its window where the temperature adds to the passives' spread: 2.402 us at ss, 3.0 V and 85 C with resistors and capacitors wcs (limit 2.4), and 1.578 us at ff, 3.6 V and -40 C with them bcs (limit 1.6), extracted in the CI run. The gain holds there, at 45.07 and 54.89 mV/fC. No mix of the kit's resistors narrows the spread, and the route found is a bias that rises with temperature (design notes, Peaking time over temperature).
 - The second peaking time (1 us on `tsel`) and the peak-and-hold stage are not built yet.

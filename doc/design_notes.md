@@ -428,7 +428,15 @@ The two peaking-time rows stay on the pending list with their extracted figures,
 
 ### CI time with the rows over temperature
 
-The four rows add two extracted channel runs to CI, 73 and 78 CPU s on their own here. Two benches were made cheaper to keep CI within its 150 CPU minutes:
+The four rows add two extracted channel runs to CI, 73 and 78 CPU s on their own here. Two benches were made cheaper to offset them:
 
 - `testmode` steps at most 40 ns instead of 20 ns. Its first tt sample read 1.45972% against 1.46183% of gain error and took 37.5 instead of 49.2 CPU s (copies of that run's deck at both ceilings), and the 16 samples at slow and fast stayed within 0.59 to 1.75% (`signoff sim signoff/galdre.toml testmode --corner slow,fast`, run folder build/x20/tm40).
 - The sequencer bench leaves out its noise run and its co-simulations once the reset test or the directed runs have failed, and counts that as one more failure. The planted extra strobe now reads 7 failures in 205 CPU s against 21 in about 430 (`signoff sim` of a patched copy, tt). The block decks still run first, so the bench reads the channel's netlist either way.
+
+`.ci/run` on a clean clone of commit c484933 beside the workspace, with an empty HOME (`HOME=$(mktemp -d) /usr/bin/time -v .ci/run`), was green: the six leaves' configurations SIGNOFF PASS, the channel's SIGNOFF OPEN with only the two peaking-time rows open, and every fault caught. It took 53 min 26 s and 14019 s of user and 211 s of system time, 237.2 CPU minutes, against 150 allowed. The channel's spec stage took 1818 s and its faults stage 913 s, against 1131 s and 454 s in the run of commit b0924a2. The work did not grow by that much. The two new runs and the savings above nearly cancel, and this machine is slower: with the same extracted leaves, start-up at slow took 540 s of wall time in this CI against 290 CPU s recorded with commit b0924a2, and the model bench at tt 296 CPU s against about 180 a corner, while the channel deck at tt, run alone from its run folder, took 51.6 CPU s at one time and 67.6 at another. The wall time that each bench's runs took, summed, was (min):
+
+| function | testmode | linearity | model fault | startup | leakage | dispersion | model | shaper fault | sequencer | channel | baseline | noise | stability |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 28.6 | 22.8 | 22.7 | 22.1 | 22.0 | 15.2 | 13.0 | 12.2 | 11.6 | 11.6 | 10.7 | 8.2 | 8.1 | 6.7 |
+
+Every operating point of these decks goes through gmin stepping. Skipping the first Newton attempt (`optran 0 1 1`) saved only its 101 of 2836 iterations on the channel deck at tt, because dynamic gmin stepping starts from zero, so the decks keep `optran 1 1 1`. The budget is missed on this machine and is on the pending list as `ci_cpu_time`.
