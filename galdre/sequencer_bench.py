@@ -263,6 +263,7 @@ def run_scan(folder, header, netlist, temp, logic_failed=False):
 
     # The noise run and the co-simulations take most of the bench's time and mean little
     # on logic that has already failed, so they are left out then, as one more failure.
+    # The block decks above run in any case, so the bench always simulates its netlist.
     if logic_failed:
         return ["threshold scan not run, because the reset test or the directed runs failed"], {}
 
@@ -347,12 +348,12 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     temp = float(os.environ["SIGNOFF_TEMP"])
     figures, misses = sequencer_checks.run_directed(folder / "directed")
-    directed_failures = figures["reset_failures"] + figures["rtl_failures"] + figures["directed_failures"]
-    scan_misses, scan_figures = run_scan(folder / "scan", header, netlist, temp, directed_failures > 0)
+    logic_failures = figures["reset_failures"] + figures["rtl_failures"] + figures["directed_failures"]
+    scan_misses, scan_figures = run_scan(folder / "scan", header, netlist, temp, logic_failures > 0)
     misses += scan_misses
     for text in misses:
         print(f"miss: {text}")
-    failures = directed_failures + len(scan_misses)
+    failures = logic_failures + len(scan_misses)
     for name, value in dict(figures, **scan_figures).items():
         print(f"{name} = {value:.6g}")
     print(f"scan_failures = {len(scan_misses)}")
