@@ -308,8 +308,8 @@ Figures from those runs are in the design notes.
      - A budget of 150 CPU minutes for the whole ``.ci/run``, measured as user and system
        time and recorded with each landing: 135.6 and 146.2 CPU minutes (29 min 8 s and
        30 min 58 s of wall time) in two clean-clone runs with every leaf drawn, and
-       237.2 (53 min 26 s) on a slower machine with the rows over temperature, which is
-       on the pending list.
+       237.2 and 295.6 (53 min 26 s and 1 h 2 min 39 s) on a slower machine with the rows
+       over temperature, which is on the pending list.
      - CI time in the design notes
    * - R33
      - Rd's current noise is 23% of the output noise power at fast and 85 C (42.8 e of

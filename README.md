@@ -15,7 +15,7 @@ Galdre is one readout channel for a CdTe pixel spectrometer on IHP SG13G2. It tu
 
 ## Results
 
-Each cell gives the schematic figure, then the extracted one, and where the model gives the figure it comes first (model / schematic / extracted). The extracted figures are from `.ci/run` on a clean clone of commit c484933 with an empty HOME, whose `signoff run signoff/galdre.toml` simulates every bench with all six leaves extracted from their layouts (green; the six leaves' configurations SIGNOFF PASS, and the channel's SIGNOFF OPEN with 24 of its 26 rows met and the two peaking-time rows at the other end of the temperature range on the pending list). The figures of the rows that the clean clone of commit b0924a2 also ran are the same to the last digit shown, but for the test-mode gain error at fast (1.75 against 1.76%), whose bench now steps at most 40 ns. The schematic figures are from `signoff sim signoff/galdre.toml BENCH --schematic` of every bench at every corner, with the benches of commit 4b58d09 (run folders build/runs/sch_BENCH); the testmode deck has since taken a larger node shunt, which no schematic run has used. The model figures are from the `model` bench runs that `make linearity` made at each corner with every leaf extracted (build/linearity/run_CORNER, commit 2d63a9f's benches), with 3 pF and 20 pA: the gain and peaking time of their 10 fC pulse and the INL of the 112-charge record. Slow is ss, 3.0 V, -40 C with resistors and capacitors wcs; fast is ff, 3.6 V, 85 C with bcs. Rows with leakage give the worse of 0 and 20 pA, the noise rows are at 85 C, and rows with mismatch give the worst of their samples. The sequencer and flow rows hold at one corner, because the RTL runs in Icarus and the flow times the routed sequencer at the kit's slow and fast Liberty corners itself. A dash marks a schematic run without a figure: the schematic start-up run at tt stopped at 1.02 ms with "timestep too small" at the bias line `ibdisc`, while the extracted channel starts at every corner; that schematic failure was not traced. On the schematic the gain at fast is 55.01 mV/fC, 0.02% over the limit, and the extracted channel, which is what is signed off, is 54.63. The schematic figures of the last two rows are at 0 pA, from `signoff sim` of the channel bench in a scratch configuration with those two corners (run folder build/x20/split_sch), and there the gain at fast and -40 C is 55.28 mV/fC, over the limit, against 54.89 extracted.
+Each cell gives the schematic figure, then the extracted one, and where the model gives the figure it comes first (model / schematic / extracted). The extracted figures are from `.ci/run` on a clean clone of commit a54f669 in a fresh temporary folder with an empty HOME (`d=$(mktemp -d); git clone -q . "$d" && cd "$d" && HOME=$(mktemp -d) /usr/bin/time -v .ci/run`), which ran the README's two commands first and then every configuration; its `signoff run signoff/galdre.toml` simulates every bench with all six leaves extracted from their layouts (green; the six leaves' configurations SIGNOFF PASS, and the channel's SIGNOFF OPEN with 24 of its 26 rows met and the two peaking-time rows at the other end of the temperature range on the pending list). The figures of the rows that the clean clone of commit b0924a2 also ran are the same to the last digit shown, but for the test-mode gain error at fast (1.75 against 1.76%), whose bench now steps at most 40 ns. The schematic figures are from `signoff sim signoff/galdre.toml BENCH --schematic` of every bench at every corner, with the benches of commit 4b58d09 (run folders build/runs/sch_BENCH); the testmode deck has since taken a larger node shunt, which no schematic run has used. The model figures are from the `model` bench runs that `make linearity` made at each corner with every leaf extracted (build/linearity/run_CORNER, commit 2d63a9f's benches), with 3 pF and 20 pA: the gain and peaking time of their 10 fC pulse and the INL of the 112-charge record. Slow is ss, 3.0 V, -40 C with resistors and capacitors wcs; fast is ff, 3.6 V, 85 C with bcs. Rows with leakage give the worse of 0 and 20 pA, the noise rows are at 85 C, and rows with mismatch give the worst of their samples. The sequencer and flow rows hold at one corner, because the RTL runs in Icarus and the flow times the routed sequencer at the kit's slow and fast Liberty corners itself. A dash marks a schematic run without a figure: the schematic start-up run at tt stopped at 1.02 ms with "timestep too small" at the bias line `ibdisc`, while the extracted channel starts at every corner; that schematic failure was not traced. On the schematic the gain at fast is 55.01 mV/fC, 0.02% over the limit, and the extracted channel, which is what is signed off, is 54.63. The schematic figures of the last two rows are at 0 pA, from `signoff sim` of the channel bench in a scratch configuration with those two corners (run folder build/x20/split_sch), and there the gain at fast and -40 C is 55.28 mV/fC, over the limit, against 54.89 extracted.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -56,7 +56,7 @@ Each drawn leaf has its own configuration, `signoff run signoff/CELL.toml`, with
 
 The six leaves hold 315447 um2. The routes between them are still wire loads in `spice/channel.sp`, from a floorplan of the six leaves in the design notes, until the channel is assembled as one macro.
 
-Four planted faults are each caught in the faults stage of the same `.ci/run`: a shaper R2 with one strip left out of the shaper's layout script, whose `build` reruns the script so that the copy's GDS holds the slip (gain at slow 44.49 mV/fC, signoff/galdre.toml), the layout's Mf source moved onto the CSA output (LVS, signoff/front_end.toml), the channel's input wire load written as 30 pF instead of 30 fF, which the model's block benches do not see (model agreement 7.49 to 10.59% over the three corners), and a sequencer that passes one strobe too many (7 sequencer-bench failures, with the threshold scan left out once the directed runs fail). That run took 53 min 26 s of wall time on 8 cores and 14019 s of user and 211 s of system time, 237.2 CPU minutes, over the 150 that CI allows (`/usr/bin/time -v`). The benches did much the same work as in the CI of commit b0924a2, which took 146.2 CPU minutes, but this machine ran them slower (start-up at slow 540 s of wall time in CI against 290 CPU s alone, the model bench at tt 296 against about 180), so the budget is missed here and stays on the pending list (design notes, CI time with the rows over temperature). The clone sat beside the project's workspace, so signoff's lock check compared the locked files and passed.
+Four planted faults are each caught in the faults stage of the same `.ci/run`: a shaper R2 with one strip left out of the shaper's layout script, whose `build` reruns the script so that the copy's GDS holds the slip (gain at slow 44.49 mV/fC, signoff/galdre.toml), the layout's Mf source moved onto the CSA output (LVS, signoff/front_end.toml), the channel's input wire load written as 30 pF instead of 30 fF, which the model's block benches do not see (model agreement 7.49 to 10.59% over the three corners), and a sequencer that passes one strobe too many (7 sequencer-bench failures, with the threshold scan left out once the directed runs fail). That run took 1 h 2 min 39 s of wall time on 8 cores and 17481 s of user and 256 s of system time, 295.6 CPU minutes, over the 150 that CI allows; the clone of commit c484933, with the same benches, took 53 min 26 s and 237.2 CPU minutes on the same machine earlier the same day. The benches did much the same work as in the CI of commit b0924a2, which took 146.2 CPU minutes, but this machine ran them slower (start-up at slow 540 s of wall time in CI against 290 CPU s alone, the model bench at tt 296 against about 180), so the budget is missed here and stays on the pending list (design notes, CI time with the rows over temperature). Outside the project's own workspace there is no `../shared/lock`, so signoff's lock check had nothing to compare in that run and said so (N/A); in the clone of commit c484933, which sat beside the workspace, it compared the locked files and passed.
 
 ![The drawn leaves](doc/leaves_layout.png)
 

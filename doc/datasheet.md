@@ -50,7 +50,7 @@ The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, resistors and capacito
 
 ## Electrical characteristics
 
-Min and max are over the three corners, with 0 and 20 pA where a row has leakage. Every transistor figure is from the channel with all six leaves extracted: the whole `signoff run signoff/galdre.toml` in `.ci/run` on a clean clone of commit c484933 ("CI run" below). Model figures are from the Verilog-A model with the parameters that the `model` bench takes from block simulations of the extracted leaves at each corner; the block figures at the end of the table are from the same benches in the `make linearity` runs.
+Min and max are over the three corners, with 0 and 20 pA where a row has leakage. Every transistor figure is from the channel with all six leaves extracted: the whole `signoff run signoff/galdre.toml` in `.ci/run` on a clean clone of commit a54f669 ("CI run" below). Model figures are from the Verilog-A model with the parameters that the `model` bench takes from block simulations of the extracted leaves at each corner; the block figures at the end of the table are from the same benches in the `make linearity` runs.
 
 | Characteristic | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|

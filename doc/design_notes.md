@@ -439,4 +439,4 @@ The four rows add two extracted channel runs to CI, 73 and 78 CPU s on their own
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | 28.6 | 22.8 | 22.7 | 22.1 | 22.0 | 15.2 | 13.0 | 12.2 | 11.6 | 11.6 | 10.7 | 8.2 | 8.1 | 6.7 |
 
-Every operating point of these decks goes through gmin stepping. Skipping the first Newton attempt (`optran 0 1 1`) saved only its 101 of 2836 iterations on the channel deck at tt, because dynamic gmin stepping starts from zero, so the decks keep `optran 1 1 1`. Eight copies of the channel deck at tt run at once took 57.9 to 66.5 CPU s each against 51.6 alone, so part of the CPU time is the load of running every configuration side by side. The budget is missed on this machine and is on the pending list as `ci_cpu_time`.
+Every operating point of these decks goes through gmin stepping. Skipping the first Newton attempt (`optran 0 1 1`) saved only its 101 of 2836 iterations on the channel deck at tt, because dynamic gmin stepping starts from zero, so the decks keep `optran 1 1 1`. A second clean clone, of commit a54f669 (which renamed a variable of the sequencer bench and reworded two lines), in a fresh temporary folder with `d=$(mktemp -d); git clone -q . "$d" && cd "$d" && HOME=$(mktemp -d) /usr/bin/time -v .ci/run`, ran the README's two commands and then every configuration, and was green with every figure the same: 1 h 2 min 39 s and 17481 s of user and 256 s of system time, 295.6 CPU minutes. Its spec stage took 2328 s and its faults stage 912 s. Outside the workspace signoff's lock check had nothing to compare (N/A). The same tree thus took 24% more CPU time an hour later on the same machine. Eight copies of the channel deck at tt run at once took 57.9 to 66.5 CPU s each against 51.6 alone, so part of the CPU time is the load of running every configuration side by side. The budget is missed on this machine and is on the pending list as `ci_cpu_time`.
